@@ -1,0 +1,15 @@
+* supplies ramp in 20 ns behind their own resistance
+vvdd vdd_source 0 pwl(0 0 20n {vdd})
+rvdd vdd_source vdd 0.1
+vvpa vpa_source 0 pwl(0 0 20n {vpa})
+rvpa vpa_source vpa 0.1
+vvss vss 0 0
+iiref vdd iref 10u
+
+* tone source, 50 ohm a side
+rsource_p tone_p rf_inp 50
+rsource_n tone_n rf_inn 50
+
+xdut rf_inp rf_inn rf_out iref code4 code3 code2 code1 code0 att_in att_tap
++ sample_a sample_b latch det_en cmp vdd vpa vss erdrive
+rload rf_out 0 50

@@ -1,0 +1,141 @@
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "python"))
+
+from erdrive_measure import (code_from_levels, dbm_from_peak,  # noqa: E402
+                             differential_available_dbm, differential_emf, fundamental,
+                             gain_at_output, read_wrdata, rising_crossing)
+
+CARRIER = 915e6
+SOURCE_OHM = 50.0
+LOAD_OHM = 50.0
+STANDARD_CELLS = "/opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+LOGIC_IMAGE = ROOT / "build" / "rtl" / "cal_fsm_cosim.vvp"
+SPICE_INIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def environment():
+    """Corner settings that signoff passes to a command bench."""
+    try:
+        return {
+            "header": os.environ["SIGNOFF_HEADER"],
+            "netlist": os.environ["SIGNOFF_NETLIST"],
+            "folder": Path(os.environ["SIGNOFF_DIR"]),
+            "vdd": float(os.environ["SIGNOFF_VDD"]),
+            "vpa": float(os.environ["SIGNOFF_VPA"]),
+            "root": ROOT,
+            "corner": os.environ["SIGNOFF_CORNER"],
+        }
+    except KeyError as missing:
+        raise BenchError(f"signoff variable {missing} is not set") from None
+
+
+def emf_for_dbm(pin_dbm):
+    """Peak EMF a side of the differential tone for an available power in dBm."""
+    return differential_emf(pin_dbm, SOURCE_OHM)
+
+
+def tone_lines(steps):
+    """B sources for a tone whose EMF steps through (time, emf) pairs with 0.5 ns edges."""
+    points = []
+    for index, (start, emf) in enumerate(steps):
+        if index:
+            points.append((start, steps[index - 1][1]))
+            points.append((start + 0.5e-9, emf))
+        else:
+            points.append((0.0, emf))
+    # a B-source pwl extrapolates past its last point, so the last level is held to 1 s
+    points.append((1.0, steps[-1][1]))
+    envelope = ", ".join(f"{t:.6g}, {e:.6g}" for t, e in points)
+    return (
+        f"btone_p tone_p 0 v = pwl(time, {envelope}) * sin(6.283185307 * {CARRIER:.6g} * time)\n"
+        f"btone_n tone_n 0 v = -pwl(time, {envelope}) * sin(6.283185307 * {CARRIER:.6g} * time)\n"
+    )
+
+
+def run_deck(env, name, body, stop, vectors, with_logic):
+    """Write one deck around the bench fragments, run ngspice, return its wrdata columns."""
+    folder = env["folder"]
+    deck = folder / f"{name}.sp"
+    data = folder / f"{name}.data"
+    log = folder / f"{name}.log"
+    logic = ""
+    if with_logic:
+        if not LOGIC_IMAGE.exists():
+            raise BenchError(f"{LOGIC_IMAGE} is missing: run make rtl")
+        logic = (
+            f".model cal_logic d_cosim(simulation=\"ivlng\" sim_args=[\"{LOGIC_IMAGE}\"] delay=10p)\n"
+            f".include {ROOT}/benches/erdrive_logic.cir\n")
+    text = (
+        f"erdrive {name}\n"
+        f".include {env['header']}\n"
+        f".include {env['netlist']}\n"
+        f".include {STANDARD_CELLS}\n"
+        f".include {ROOT}/spice/passives.spice\n"
+        f".include {ROOT}/spice/erdrive.spice\n"
+        f".include {ROOT}/benches/erdrive_core.cir\n"
+        f"{logic}{body}"
+        f".tran 40p {stop:.6g} 0 40p\n"
+        ".control\n"
+        "set num_threads=1\n"
+        "set wr_singlescale\n"
+        "set wr_vecnames\n"
+        "run\n"
+        f"wrdata {data} {' '.join(vectors)}\n"
+        ".endc\n"
+        ".end\n")
+    deck.write_text(text)
+    (folder / ".spiceinit").write_text(SPICE_INIT)
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle,
+                                stderr=subprocess.STDOUT, timeout=3000)
+    if result.returncode != 0:
+        raise BenchError(f"ngspice failed on {deck} (exit {result.returncode}), see {log}")
+    # Icarus cannot step back in time, so each rejected analog step at a clock edge
+    # is reported as a time reversal of a few ps and the logic keeps its own time.
+    failures = [line for line in log.read_text().splitlines()
+                if "error" in line.lower() and "time reversal" not in line.lower()]
+    if failures:
+        raise BenchError(f"ngspice reported an error in {log}: {failures[0]}")
+    return read_wrdata(data)
+
+
+def output_dbm(columns, start, stop):
+    """Output power at the carrier over the whole cycles that fit in [start, stop]."""
+    cycles = int(np.floor((stop - start) * CARRIER))
+    phasor = fundamental(columns["time"], columns["v(rf_out)"], CARRIER, start, cycles)
+    return dbm_from_peak(abs(phasor), LOAD_OHM)
+
+
+def input_dbm(columns, start, stop):
+    """Available power of the tone over the same window, from the sources' own EMF."""
+    cycles = int(np.floor((stop - start) * CARRIER))
+    phasor = fundamental(columns["time"], columns["v(tone_p)"], CARRIER, start, cycles)
+    return differential_available_dbm(abs(phasor), SOURCE_OHM)
+
+
+def crossing(columns, name, level, after=0.0):
+    """First rising crossing of a saved node through level after a time."""
+    try:
+        return rising_crossing(columns["time"], columns[name], level, after)
+    except ValueError as error:
+        raise BenchError(f"{name}: {error}") from None
+
+
+def code_at(columns, time, vdd):
+    """Bias code read from the code pins at a time."""
+    levels = [float(np.interp(time, columns["time"], columns[f"v(code{bit})"])) for bit in range(5)]
+    try:
+        return code_from_levels(levels, vdd)
+    except ValueError as error:
+        raise BenchError(f"code pins at {time:.3g} s: {error}") from None

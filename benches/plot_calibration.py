@@ -1,0 +1,41 @@
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "python"))
+from erdrive_measure import read_wrdata  # noqa: E402
+
+
+def main():
+    folder = Path(sys.argv[1])
+    target = Path(sys.argv[2])
+    # the corrected calibration is the one whose figures the bench printed
+    data = folder / "calibration_corrected.data"
+    if not data.exists():
+        data = folder / "calibration.data"
+    columns = read_wrdata(data)
+    time_ns = columns["time"] * 1e9
+    vdd = float(np.max(columns["v(done)"]))
+    code = sum((columns[f"v(code{bit})"] > vdd / 2).astype(int) << bit for bit in range(5))
+
+    figure, (upper, lower) = plt.subplots(2, 1, sharex=True, figsize=(7, 5))
+    upper.step(time_ns, code, where="post", color="black")
+    upper.set_ylabel("bias code")
+    upper.set_ylim(-1, 32)
+    lower.plot(time_ns, columns["v(xdut.hold_a)"] * 1e3, label="hold_a (attenuated drive)")
+    lower.plot(time_ns, columns["v(xdut.hold_b)"] * 1e3, label="hold_b (direct drive)")
+    lower.set_ylabel("held reading (mV)")
+    lower.set_xlabel("time (ns)")
+    lower.legend(loc="lower right")
+    upper.set_title("erdrive start-up calibration, typical corner, schematic")
+    figure.tight_layout()
+    figure.savefig(target, dpi=90)
+
+
+if __name__ == "__main__":
+    main()

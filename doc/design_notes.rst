@@ -1,0 +1,103 @@
+Design notes
+============
+
+Each entry records a failure met while building the first cut of erdrive, its cause, and the
+fix. Figures are from ``signoff sim`` runs of the schematic at the typical corner unless the
+entry names another corner.
+
+Transmit path
+-------------
+
+Slow start-up of the bias
+   The ladder benches showed the output stack and the driver still biasing up 600 ns after the
+   supplies had ramped. The pfet reference gate of the bias DAC carried 3.3 pF of cell gates on
+   10 uA, and the stack replica charged 18 pF of vb2 decoupling on 10 uA (1.4 us). The reference
+   diode now carries 50 uA, the stack replica is fed 100 uA, and the vb2 decoupling is 5.5 pF
+   behind 1 kohm, so both settle within about 100 ns of the supply ramp.
+
+Driver expansion too weak at the first DAC range
+   With a 20-finger driver and a DAC from 250 uA to 1 mA, the driver expanded by only 0.6 dB
+   between the tone and the tone 6.02 dB lower while the stack compressed by 1.5 dB, so every
+   trial cleared its bit and the search ended at code 0, where the driver was in class C and the
+   gain was 7 dB. The driver was widened to 100 fingers a side and the DAC range moved down to
+   75 to 460 uA into a replica of a whole driver half, so the crossing lies inside the range.
+
+Driver expansion weaker than the exponential law
+   A driver-alone bench with a linear load showed +0.7 dB of expansion at 50 mV a side of gate
+   swing at code 4, where the exponential law gives +1.4 dB. At the current densities needed for
+   gain the driver sits at an inversion coefficient of about 0.3, and drain-induced barrier
+   lowering makes the driver (1.8 V drain) run about three times denser than its diode replica
+   (0.55 V drain). The calibrated code therefore sits low in the range at the typical corner,
+   where the small-signal gain is about 14 dB rather than the 18 dB budget. A cascoded driver
+   with a cascoded replica would match the drain voltages, and is left for the corner work.
+
+Gate coil resonating the wrong capacitance
+   The 100 nH gate coils gave an input return loss of 14.7 dB at ss_hot. The gate capacitance is
+   small next to the 30.9 pF coupling capacitors and the attenuator's pin capacitance, which the
+   coil actually resonates. The coils are now 30 nH.
+
+Stack replica ratio
+   A narrower stack replica finger gave more idle current than a wider one, because of the
+   narrow-width threshold shift. The replica is now five 1.5 um fingers, chosen by simulation
+   for about 6 mA of idle current.
+
+Stack gate resistors
+   A 1.2 kohm top-gate resistor cut the top gate off from its hold capacitor, so the top gate
+   followed the mid node and the stack saturated at +7.8 dBm. It is now 128 ohm, and both stack
+   devices were widened to 360 um with the top-gate divider at 0.91 of vpa.
+
+Input attenuator step across corners
+   The first attenuator read 6.04 to 6.11 dB across corners because its switches leaked signal
+   through their gate feeds and their resistance moved the pad's ratio. The pad's output switch
+   now sits where it sees 50 ohm on each side, the series-arm switch is a quarter of the shunt
+   switch's resistance, the gate feeds are 20 kohm, and the shunt units sit 0.5% above the
+   series units. The step then reads 6.013 to 6.029 dB on the driver's real input.
+
+Detector path
+-------------
+
+Tap step spoiled by poly capacitance
+   The tap attenuator read 6.139 dB at the carrier because the capacitance of the wide poly
+   units spoiled the 2:1 ratio. A 55 fF MIM capacitor across the series arm makes the divider
+   frequency-compensated.
+
+Detector slope
+   The first detector sat in moderate inversion and gave 31 mV/dB. A 40 um bias diode with a
+   16 um detector puts it in weak inversion, and a 50 kohm load behind a cascode gives 66 mV/dB.
+
+Detector settling and bias drift
+   The second pole's 30 kohm resistor was smaller than the 112 kohm load, so the second pole
+   loaded the first and the step response had a 15 ns time constant. The load is now 50 kohm and
+   the second resistor 100 kohm. The follower's current-mirror sink let the output swing kick the
+   bias (9 mV of slow drift), so the sink is a 6 kohm resistor with an enable switch. The drain
+   swing kicked the detector gate through its overlap capacitance, which a cascode removed.
+
+Comparator kickback into an open hold
+   The logic raises latch on the clock edge at which sample_b opens. With three delay cells the
+   StrongARM fired 1.0 ns after sample_b opened at typical. Ten sky130_fd_sc_hd__dlygate4sd3_1
+   cells in the comparator's latch input give at least 2.37 ns at ff_cold.
+
+Logic and benches
+-----------------
+
+Double clocking through the bridge
+   The co-simulated logic stepped through codes 16, 20 and 21 whatever cmp said. An adc_bridge
+   reports an unknown level while its input is between its thresholds, and 0 to x to 1 is two
+   rising edges in Verilog. The wrapper keeps each input's last known level.
+
+Port order of d_cosim
+   d_cosim joins the first node of each list to the most significant bit, so the decks list the
+   vectors in reverse.
+
+Second run of a co-simulation
+   A second transient in one ngspice session with d_cosim hung. The whole and gain benches are
+   therefore commands that start one ngspice process for each simulation.
+
+Icarus time reversal
+   ngspice rejects analog steps at clock edges after the logic has advanced, and the Icarus shim
+   reports each as a time reversal of a few picoseconds and keeps its own time. The benches list
+   that message as known and fail on any other error.
+
+Tone envelope past its last point
+   The ladder's last drive point reached 4 V, because a B-source pwl extrapolates past its last
+   point. The envelope now holds its last level to 1 s.

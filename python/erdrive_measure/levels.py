@@ -1,0 +1,38 @@
+import numpy as np
+
+
+def rising_crossing(t, v, level, after=0.0):
+    """Time of the first rising crossing of v through level after a given time.
+
+    The crossing is placed by linear interpolation between the two samples around it.
+    """
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape or t.size < 2:
+        raise ValueError("t and v must be 1-D arrays of equal length, at least 2 points")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise ValueError("t or v holds a value that is not finite")
+    above = v >= level
+    for index in range(1, t.size):
+        if t[index] > after and above[index] and not above[index - 1]:
+            fraction = (level - v[index - 1]) / (v[index] - v[index - 1])
+            return float(t[index - 1] + fraction * (t[index] - t[index - 1]))
+    raise ValueError(f"the signal never rises through {level} after {after}")
+
+
+def code_from_levels(levels, vdd):
+    """Unsigned integer read from pin voltages, least significant bit first.
+
+    A pin within a quarter of vdd of the switching point is not a logic level and fails.
+    """
+    levels = np.asarray(levels, dtype=float)
+    if levels.ndim != 1 or levels.size == 0 or not np.all(np.isfinite(levels)):
+        raise ValueError("levels must be a non-empty 1-D array of finite voltages")
+    if not (np.isfinite(vdd) and vdd > 0):
+        raise ValueError(f"vdd must be positive, got {vdd}")
+    code = 0
+    for bit, level in enumerate(levels):
+        if abs(level - vdd / 2) < 0.25 * vdd:
+            raise ValueError(f"bit {bit} sits at {level:.3f} V, not a logic level")
+        code |= int(level > vdd / 2) << bit
+    return code

@@ -1,0 +1,22 @@
+.subckt erdrive rf_inp rf_inn rf_out iref code4 code3 code2 code1 code0 att_in att_tap
++ sample_a sample_b latch det_en cmp vdd vpa vss
+
+* transmit path
+xatt rf_inp rf_inn ap an att_in vdd vss input_atten
+xdriver ap an gp gn dp dn vb1 vss driver
+xgate_coil_p gp vb1 coil l=30n
+xgate_coil_n gn vb1 coil l=30n
+xinterstage dp vdd dn sec vb2 transformer lp=10n ls=20n k=0.75 cp=10f cs=0.9p
+xstack sec drain vb2 ib_stack vpa vss output_stack
+xmatch drain rf_out vpa output_match
+
+* bias
+xdac iref code4 code3 code2 code1 code0 vb1 ib_stack ib_det vdd vss bias_dac
+
+* detector path
+xtap rf_out det_in att_tap vdd vss tap_atten
+xdetector det_in v_det ib_det det_en vdd vss envelope_det
+xhold v_det hold_a hold_b sample_a sample_b vdd vss sample_hold
+xcompare hold_a hold_b latch cmp vdd vss comparator
+
+.ends erdrive

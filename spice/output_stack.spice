@@ -1,0 +1,37 @@
+.subckt output_stack sec drain vb2 ib_stack vpa vss
+* bottom device, 360 um so that +8 dBm needs about 0.57 V of gate swing at typical
+xm1 mid g1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=18
+* about 64 ohm, damps the gate and sets most of the input loss
+xrg1 sec g1 vss sky130_fd_pr__res_high_po w=5.73 l=1 m=2
+
+* top device, same size as the bottom so the two Vgs swings match
+xm2 drain g2 mid vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=18
+* about 128 ohm, damps the top-gate loop
+xrg2 g2hold g2 vss sky130_fd_pr__res_high_po w=5.73 l=1
+
+* top gate divider and hold cap
+* 0.91 of vpa, puts the mid node near vpa/2
+xrtop vpa g2hold vss sky130_fd_pr__res_high_po w=0.69 l=15
+* 74 kohm, keeps the divider near 40 uA
+xrbot g2hold vss vss sky130_fd_pr__res_high_po w=0.69 l=160
+* about 0.85 pF lets the top gate follow the drain, so mid carries about half the drain swing
+xc2 g2hold vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+
+* bottom gate bias
+* ten 1.5 um replica fingers against 360 um set about 3 mA of idle current from 100 uA
+xm3 ib_stack ib_stack vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=0.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=5
+* 1 kohm keeps RF on vb2 off the replica and settles in 6 ns with the vb2 cap
+xrb ib_stack vb2 vss sky130_fd_pr__res_high_po w=0.69 l=2
+* about 5.5 pF, cold end of the secondary, 32 ohm at the carrier in series with the gate's 270 ohm
+* a larger cap would take the replica current too long to charge at power-up
+xcb vb2 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=3
+
+* wire load estimate
+cw_drain drain vss 20f
+* wire load estimate
+cw_mid mid vss 10f
+* wire load estimate
+cw_g1 g1 vss 10f
+* wire load estimate
+cw_g2 g2 vss 5f
+.ends output_stack
