@@ -17,13 +17,14 @@ xdut rf_inp rf_inn ap an att_in vdd 0 input_atten
 
 * the pad's load is the driver's own input
 xdriver ap an gp gn dp dn vb1 0 driver
-xgate_coil_p gp vb1 coil l=30n
-xgate_coil_n gn vb1 coil l=30n
+* 15 nH tunes out the coupling caps and the pad's pin capacitance as well as the gate
+xgate_coil_p gp vb1 coil l=15n
+xgate_coil_n gn vb1 coil l=15n
 * stand-in for the transformer primary
 rdp dp vdd 500
 rdn dn vdd 500
-* stand-in for the bias DAC follower
-vbias bias 0 0.7
+* stand-in for the bias DAC follower at the calibrated code
+vbias bias 0 0.6
 rbias bias vb1 30
 
 .control

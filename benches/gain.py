@@ -11,7 +11,7 @@ STEP = 100e-9
 WINDOW = 60e-9
 START = 150e-9
 # drive points relative to the tone, small signal first
-LADDER_DB = [-24.0, -12.0, -6.0, -3.0, -1.5, 0.0, 1.0, 2.0, 3.0, 4.0, 5.0]
+LADDER_DB = [-24.0, -12.0, -6.0, -3.0, 0.0, 1.0, 2.0, 3.0, 4.0]
 
 
 def ladder(env, code, tone_dbm):

@@ -5,8 +5,8 @@ from erdrive_run import (BenchError, code_at, crossing, emf_for_dbm, environment
 
 TONE_OUTPUT_DBM = 6.0
 RELEASE = 100e-9
-TONE_END = 1500e-9
-STOP = 1650e-9
+TONE_END = 1300e-9
+STOP = 1450e-9
 PROBE_VECTORS = ["v(rf_out)", "v(tone_p)"]
 CALIBRATION_VECTORS = PROBE_VECTORS + [
     "v(done)", "v(reset_pad)", "v(code0)", "v(code1)", "v(code2)", "v(code3)", "v(code4)",

@@ -4,8 +4,8 @@
 * transmit path
 xatt rf_inp rf_inn ap an att_in vdd vss input_atten
 xdriver ap an gp gn dp dn vb1 vss driver
-xgate_coil_p gp vb1 coil l=30n
-xgate_coil_n gn vb1 coil l=30n
+xgate_coil_p gp vb1 coil l=15n
+xgate_coil_n gn vb1 coil l=15n
 xinterstage dp vdd dn sec vb2 transformer lp=10n ls=20n k=0.75 cp=10f cs=0.9p
 xstack sec drain vb2 ib_stack vpa vss output_stack
 xmatch drain rf_out vpa output_match
