@@ -1,6 +1,6 @@
 comparator block bench: offset, decision delay and the kickback margin
 .param vdd=1.8 vpa=3.3
-.param level=0.55 difference=0
+.param level=0.55 difference=0 window=25n
 
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include $ROOT/spice/sample_hold.spice
@@ -17,7 +17,7 @@ rfollower reading v_det 1k
 * control pins through kit buffers, sample_b falling and latch rising on one clock edge
 vsa sa_src 0 pwl(0 0 20n 0 20.1n {vdd} 70n {vdd} 70.1n 0 170n 0 170.1n {vdd} 220n {vdd} 220.1n 0)
 vsb sb_src 0 pwl(0 0 70n 0 70.1n {vdd} 120n {vdd} 120.1n 0 220n 0 220.1n {vdd} 270n {vdd} 270.1n 0)
-vlatch latch_src 0 pwl(0 0 120n 0 120.1n {vdd} 145n {vdd} 145.1n 0 270n 0 270.1n {vdd} 295n {vdd} 295.1n 0)
+vlatch latch_src 0 pwl(0 0 120n 0 120.1n {vdd} 145n {vdd} 145.1n 0 270n 0 270.1n {vdd} {270e-9+window} {vdd} {270.1e-9+window} 0)
 xbuf_sa sa_src 0 0 vdd vdd sample_a sky130_fd_sc_hd__buf_2
 xbuf_sb sb_src 0 0 vdd vdd sample_b sky130_fd_sc_hd__buf_2
 xbuf_latch latch_src 0 0 vdd vdd latch sky130_fd_sc_hd__buf_2
@@ -29,9 +29,11 @@ cload cmp 0 5f
 .option reltol=1e-4
 .control
 set num_threads=1
-save v(vdd) v(cmp) v(hold_a) v(hold_b) v(latch) v(sample_b) v(xcmp.reset) v(xsh.track_b) v(xsh.track_b_n)
+save v(vdd) v(cmp) v(hold_a) v(hold_b) v(latch) v(sample_b) v(xcmp.reset) v(xsh.track_b) v(xsh.track_b_n) v(xcmp.out_a) v(xcmp.out_b)
 
 * offset search in trial 2, cmp high when hold_a is the lower reading
+* cmp holds its last state when the StrongARM does not resolve, so each trial also checks
+* that the StrongARM outputs have split before latch falls
 let low = -0.008
 let high = 0.008
 let ok = 1
@@ -45,7 +47,17 @@ while n < 8
   let half = 0.5*supply
   meas tran cmp_first find v(cmp) at=144n
   meas tran cmp_trial find v(cmp) at=294n
+  meas tran a_first find v(xcmp.out_a) at=144n
+  meas tran b_first find v(xcmp.out_b) at=144n
+  meas tran a_trial find v(xcmp.out_a) at=294n
+  meas tran b_trial find v(xcmp.out_b) at=294n
   if cmp_first > half
+    let ok = 0
+  end
+  if abs(a_first - b_first) < half
+    let ok = 0
+  end
+  if abs(a_trial - b_trial) < half
     let ok = 0
   end
   if cmp_trial > half
@@ -57,15 +69,22 @@ while n < 8
 end
 * vectors made after a tran belong to its plot, so the result is carried in variables
 let offset_found = (low + high)/2
+* an offset at the end of the search range means it ran into a rail
+if abs(offset_found) > 0.0079
+  let ok = 0
+end
 let offset_mv = offset_found*1000
 let overdrive = offset_found + 0.0005
 set offset_text = "$&offset_mv"
 set valid_text = "$&ok"
 
 * decision 0.5 mV beyond the offset, and the margin from sample_b open to evaluation
+* latch stays high for 100 ns here so that a late decision is measured rather than lost,
+* while the logic registers cmp 25 ns after latch rises
 alterparam difference = $&overdrive
+alterparam window = 100n
 reset
-tran 20p 300n 0 50p
+tran 20p 380n 0 50p
 meas tran supply find v(vdd) at=1n
 let half = 0.5*supply
 let vtop = 0.9*supply
@@ -74,9 +93,9 @@ meas tran held_a find v(hold_a) at=269n
 meas tran held_b find v(hold_b) at=269n
 meas tran t_nfet_open when v(xsh.track_b)=$&vbottom fall=last from=265n to=290n
 meas tran t_pfet_open when v(xsh.track_b_n)=$&vtop rise=last from=265n to=290n
-meas tran t_evaluate when v(xcmp.reset)=$&vtop fall=1 from=270n to=295n
-meas tran t_latch when v(latch)=$&half rise=1 from=270n to=295n
-meas tran t_decide when v(cmp)=$&half rise=1 from=270n to=295n
+meas tran t_evaluate when v(xcmp.reset)=$&vtop fall=1 from=270n to=370n
+meas tran t_latch when v(latch)=$&half rise=1 from=270n to=370n
+meas tran t_decide when v(cmp)=$&half rise=1 from=270n to=370n
 if t_nfet_open > t_pfet_open
   let t_open = t_nfet_open
 else
@@ -85,6 +104,7 @@ end
 let margin = (t_evaluate - t_open)*1e9
 let decision = (t_decide - t_evaluate)*1e9
 let latch_to_cmp = (t_decide - t_latch)*1e9
+let latch_delay = (t_evaluate - t_latch)*1e9
 let held_mv = (held_b - held_a)*1000
 
 echo "offset_mv = $offset_text"
@@ -92,6 +112,7 @@ echo "held_difference_mv = $&held_mv"
 echo "decision_ns = $&decision"
 echo "latch_to_cmp_ns = $&latch_to_cmp"
 echo "kickback_margin_ns = $&margin"
+echo "latch_delay_ns = $&latch_delay"
 echo "search_valid = $valid_text"
 .endc
 .end

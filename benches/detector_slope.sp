@@ -195,9 +195,22 @@ echo "ripple_f1_a_mv = $&ripple1_a"
 echo "ripple_f2_a_mv = $&ripple2_a"
 echo "ripple_f1_b_mv = $&ripple1_b"
 echo "ripple_f2_b_mv = $&ripple2_b"
-echo "settle_ns = $&settle"
-echo "acquire_a_ns = $&acquire_a"
-echo "acquire_b_ns = $&acquire_b"
+* a reading still outside its band at the end of its window is left unmeasured
+if settle_end < 70n + 43.5*tp
+  echo "settle_ns = $&settle"
+else
+  echo "detector not settled within its window"
+end
+if acquire_a_end < 135n + 21.5*tp
+  echo "acquire_a_ns = $&acquire_a"
+else
+  echo "hold a not acquired within its window"
+end
+if acquire_b_end < 160n + 21.5*tp
+  echo "acquire_b_ns = $&acquire_b"
+else
+  echo "hold b not acquired within its window"
+end
 echo "pedestal_a_mv = $&pedestal_a"
 echo "pedestal_b_mv = $&pedestal_b"
 echo "pedestal_diff_mv = $&pedestal_diff"

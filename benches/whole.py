@@ -65,7 +65,12 @@ def main():
     print(f"tone_dbm = {result['pout_tone']:.3f}")
     print(f"time_ns = {result['time_ns']:.1f}")
     print(f"code = {result['code']}")
-    print(f"flat6_db = {abs(result['gain_tone'] - result['gain_low']):.3f}")
+    # flatness taken at another output level does not show the function, so it is left unmeasured
+    if abs(result["pout_tone"] - TONE_OUTPUT_DBM) <= 0.5:
+        print(f"flat6_db = {abs(result['gain_tone'] - result['gain_low']):.3f}")
+    else:
+        print(f"whole bench: the tone still gives {result['pout_tone']:.2f} dBm after one correction,"
+              " so flat6_db is not measured", file=sys.stderr)
     print(f"pin_dbm = {result['pin_tone']:.3f}")
     print(f"gain_tone_db = {result['gain_tone']:.3f}")
     print(f"gain_low_db = {result['gain_low']:.3f}")

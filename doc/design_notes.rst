@@ -34,7 +34,17 @@ Driver expansion weaker than the exponential law
 Gate coil resonating the wrong capacitance
    The 100 nH gate coils gave an input return loss of 14.7 dB at ss_hot. The gate capacitance is
    small next to the 30.9 pF coupling capacitors and the attenuator's pin capacitance, which the
-   coil actually resonates. The coils are now 30 nH.
+   coil actually resonates. The coils went to 30 nH, and to 15 nH once the driver was widened to
+   100 fingers, with the pad re-trimmed to about 50 ohm. The return loss is then 18.9 to 40 dB
+   over the corners, short of the 20 dB budget at ss_hot and ff_cold, because the pad and the
+   termination are res_high_po and nfet switches whose spreads add.
+
+Negative input resistance near 5 GHz
+   The stability bench gave K = -733 at ff_cold for codes 29 to 31 with the attenuator at 0 dB,
+   where the input reflection reached 1.011 at 5.25 GHz. The wide driver's gate-drain capacitance
+   with the transformer's leakage inductance at its drain gives a negative input resistance
+   there. A 13 ohm res_high_po in series with each driver gate damps it, and the lowest K over
+   every code, both attenuator states and all corners is now 12.4.
 
 Stack replica ratio
    A narrower stack replica finger gave more idle current than a wider one, because of the

@@ -17,12 +17,14 @@ xdly10 latch_d9 vss vss vdd vdd latch_d10 sky130_fd_sc_hd__dlygate4sd3_1
 xclk latch_d10 vss vss vdd vdd reset sky130_fd_sc_hd__inv_2
 
 * tail
-xtail tail reset vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 8 um, about 200 uA for a fast decision
+xtail tail reset vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 16 um, drops little under the wider input pair
 
 * input pair
 * pfet inputs because the held readings sit from 0.4 to 1 V
-xin_a stage_a hold_a tail vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 16 um2 for under 1.5 mV offset sigma
-xin_b stage_b hold_b tail vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 16 um2 for under 1.5 mV offset sigma
+* At ss_cold a 0.55 V reading leaves the inputs about 1.07 V of gate drive, below threshold for
+* long devices. The pair is short and wide for current, and keeps 16 um2 each for the offset.
+xin_a stage_a hold_a tail vdd sky130_fd_pr__pfet_01v8 w=46 l=0.35 nf=1 ad=13.34 as=13.34 pd=92.58 ps=92.58 $ 16 um2 for under 1.5 mV offset sigma, l=0.35 for about 8 uA at ss_cold
+xin_b stage_b hold_b tail vdd sky130_fd_pr__pfet_01v8 w=46 l=0.35 nf=1 ad=13.34 as=13.34 pd=92.58 ps=92.58 $ 16 um2 for under 1.5 mV offset sigma, l=0.35 for about 8 uA at ss_cold
 
 * regenerative pair
 xpa out_a out_b stage_a vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small, the inputs set the offset

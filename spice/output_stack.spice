@@ -18,8 +18,9 @@ xrbot g2hold vss vss sky130_fd_pr__res_high_po w=0.69 l=160
 xc2 g2hold vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * bottom gate bias
-* ten 1.5 um replica fingers against 360 um set about 3 mA of idle current from 100 uA
-xm3 ib_stack ib_stack vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=0.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=5
+* three 1.5 um replica fingers against 360 um set about 9 mA of idle current from 100 uA, which
+* keeps the stack's compression late enough for the driver's expansion to match it
+xm3 ib_stack ib_stack vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=0.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=3
 * 1 kohm keeps RF on vb2 off the replica and settles in 6 ns with the vb2 cap
 xrb ib_stack vb2 vss sky130_fd_pr__res_high_po w=0.69 l=2
 * about 5.5 pF, cold end of the secondary, 32 ohm at the carrier in series with the gate's 270 ohm

@@ -1,0 +1,79 @@
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+import erdrive_run  # noqa: E402
+import gain  # noqa: E402
+
+
+def test_tone_envelope_steps_and_holds_its_last_level():
+    lines = erdrive_run.tone_lines([(0.0, 0.1), (100e-9, 0.2)])
+    positive, negative = lines.strip().splitlines()
+    assert "pwl(time, 0, 0.1, 1e-07, 0.1, 1.005e-07, 0.2, 1, 0.2)" in positive
+    assert negative.startswith("btone_n tone_n 0 v = -pwl(time, 0, 0.1,")
+    assert "sin(6.283185307 * 9.15e+08 * time)" in positive
+
+
+def test_tone_emf_for_a_known_available_power():
+    # -6.99 dBm for the pair is 0.1 mW a side, 0.2 V peak behind 50 ohm
+    assert erdrive_run.emf_for_dbm(10 * np.log10(0.2)) == pytest.approx(0.2, rel=1e-9)
+
+
+def test_deviation_is_signed_against_small_signal_gain():
+    compressing = {"pout": np.array([-20.0, 0.0, 8.0]), "gain": np.array([14.0, 13.8, 13.0])}
+    expanding = {"pout": np.array([-20.0, 0.0, 8.0]), "gain": np.array([14.0, 14.4, 15.0])}
+    assert gain.deviation(compressing, 6.0) == pytest.approx(-0.8, abs=1e-12)
+    assert gain.deviation(expanding, 6.0) == pytest.approx(0.85, abs=1e-12)
+    with pytest.raises(ValueError):
+        gain.deviation(compressing, 9.0)
+
+
+def write_sparameters(folder, code, state, frequency, s11, s21, s12, s22):
+    names = ["frequency"] + [f"{n}_{p}" for n in ("s11", "s12", "s21", "s22") for p in ("re", "im")]
+    rows = [[f] + [x for s in (a, c, b, d) for x in (s.real, s.imag)]
+            for f, a, b, c, d in zip(frequency, s11, s21, s12, s22)]
+    lines = [" ".join(names)] + [" ".join(f"{v:.10e}" for v in row) for row in rows]
+    (folder / f"sparameters-{code}-{state}.data").write_text("\n".join(lines) + "\n")
+
+
+def run_post(folder):
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
+    return subprocess.run([sys.executable, str(ROOT / "benches" / "stability_post.py")],
+                          env=environment, capture_output=True, text=True)
+
+
+def test_stability_post_picks_the_worst_run(tmp_path):
+    frequency = np.array([10e6, 1e9, 6.3e9])
+    ones = np.ones(3)
+    for code in range(32):
+        for state in range(2):
+            # a matched amplifier with gain 3 and isolation 0.1 has K = (1 + 0.09) / 0.6
+            reverse = 0.1 if (code, state) == (7, 1) else 0.01
+            write_sparameters(tmp_path, code, state, frequency, 0.0 * ones, 3.0 * ones,
+                              reverse * ones, 0.0 * ones)
+    result = run_post(tmp_path)
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.strip().splitlines())
+    assert float(figures["k_min"]) == pytest.approx(1.09 / 0.6, rel=1e-3)
+    assert float(figures["delta_max"]) == pytest.approx(0.3, rel=1e-3)
+
+
+def test_stability_post_fails_on_a_missing_run_or_a_short_sweep(tmp_path):
+    frequency = np.array([10e6, 1e9, 6.3e9])
+    ones = np.ones(3)
+    for code in range(32):
+        for state in range(2):
+            if (code, state) != (31, 0):
+                write_sparameters(tmp_path, code, state, frequency, 0 * ones, ones, 0 * ones,
+                                  0 * ones)
+    assert run_post(tmp_path).returncode != 0
+    write_sparameters(tmp_path, 31, 0, frequency[:2], 0 * ones[:2], ones[:2], 0 * ones[:2],
+                      0 * ones[:2])
+    assert run_post(tmp_path).returncode != 0
