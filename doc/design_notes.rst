@@ -27,9 +27,9 @@ Driver expansion weaker than the exponential law
    swing at code 4, where the exponential law gives +1.4 dB. At the current densities needed for
    gain the driver sits at an inversion coefficient of about 0.3, and drain-induced barrier
    lowering makes the driver (1.8 V drain) run about three times denser than its diode replica
-   (0.55 V drain). The calibrated code therefore sits low in the range at the typical corner,
-   where the small-signal gain is about 14 dB rather than the 18 dB budget. A cascoded driver
-   with a cascoded replica would match the drain voltages, and is left for the corner work.
+   (0.55 V drain). The driver therefore cannot cancel a large stack compression, and the stack's
+   idle current was raised instead (see below). A cascoded driver with a cascoded replica would
+   match the drain voltages, and is left for the corner work.
 
 Gate coil resonating the wrong capacitance
    The 100 nH gate coils gave an input return loss of 14.7 dB at ss_hot. The gate capacitance is
@@ -48,8 +48,20 @@ Negative input resistance near 5 GHz
 
 Stack replica ratio
    A narrower stack replica finger gave more idle current than a wider one, because of the
-   narrow-width threshold shift. The replica is now five 1.5 um fingers, chosen by simulation
-   for about 6 mA of idle current.
+   narrow-width threshold shift. The replica finger is 1.5 um, and the finger count is chosen by
+   simulation for the idle current.
+
+Gain curve bending between small signal and the tone
+   With the stack idling at 6 mA (five replica fingers), the calibration settled at code 11 at
+   the typical corner, where the driver sits deep enough in weak inversion to expand from small
+   signal on. The gain rose 1 dB from small signal to 0 dBm and then stayed flat, so the gain
+   bench read 0.870 dB at +6 dBm, 1.063 dB at +8 dBm and 0.406 dB of excess over a neighbouring
+   code. A stack of 27 + 27 fingers at about 11 mA moved the chosen code to 31, the top of the
+   range, with 0.411 dB and 0.520 dB and 43.3 mW. Three replica fingers (9 mA of idle current,
+   compression at +8 dBm of 0.80 dB in the stack bench) keep the stack's compression late and
+   small, so the calibration settles at code 18, where the driver is closer to moderate
+   inversion and expands late. The gain bench then reads 17.5 dB small-signal, 0.137 dB at
+   +6 dBm, 0.058 dB at +8 dBm, 0.053 dB of excess and 37.1 mW at the typical corner.
 
 Stack gate resistors
    A 1.2 kohm top-gate resistor cut the top gate off from its hold capacitor, so the top gate
@@ -85,7 +97,15 @@ Detector settling and bias drift
 Comparator kickback into an open hold
    The logic raises latch on the clock edge at which sample_b opens. With three delay cells the
    StrongARM fired 1.0 ns after sample_b opened at typical. Ten sky130_fd_sc_hd__dlygate4sd3_1
-   cells in the comparator's latch input give at least 2.37 ns at ff_cold.
+   cells in the comparator's latch input give at least 2.36 ns at ff_cold.
+
+Comparator too slow at ss_cold
+   At ss_cold the comparator had not decided 200 ns after evaluation began, so the logic would
+   have registered a stale cmp. Its 8/2 um input pair had only 1.07 V of gate drive and carried
+   0.064 uA a device. A 46/0.35 um pair of the same area and a 16 um tail decide within 10.5 ns of
+   the latch pin at 0.5 mV. The comparator bench had hidden the failure because a StrongARM that
+   does not resolve leaves cmp at its last state, so each search step now also checks that the
+   two outputs have split.
 
 Logic and benches
 -----------------
