@@ -1,18 +1,24 @@
 import numpy as np
 
 
-def fundamental(t, v, frequency, start, cycles, points_per_cycle=512):
-    """Complex phasor (peak amplitude, cosine reference at t = 0) of v at frequency.
-
-    Taken over exactly `cycles` whole periods from `start`, after linear
-    resampling of the transient onto a uniform grid.
-    """
+def waveform(t, v):
+    """Time and value arrays of one transient, checked for shape and finite values."""
     t = np.asarray(t, dtype=float)
     v = np.asarray(v, dtype=float)
     if t.ndim != 1 or t.shape != v.shape or t.size < 2:
         raise ValueError("t and v must be 1-D arrays of equal length, at least 2 points")
     if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
         raise ValueError("t or v holds a value that is not finite")
+    return t, v
+
+
+def fundamental(t, v, frequency, start, cycles, points_per_cycle=512):
+    """Complex phasor (peak amplitude, cosine reference at t = 0) of v at frequency.
+
+    Taken over exactly `cycles` whole periods from `start`, after linear
+    resampling of the transient onto a uniform grid.
+    """
+    t, v = waveform(t, v)
     if np.any(np.diff(t) < 0):
         raise ValueError("t must not decrease")
     if not (np.isfinite(frequency) and frequency > 0):

@@ -1,17 +1,14 @@
 import numpy as np
 
+from .fourier import waveform
+
 
 def rising_crossing(t, v, level, after=0.0):
     """Time of the first rising crossing of v through level after a given time.
 
     The crossing is placed by linear interpolation between the two samples around it.
     """
-    t = np.asarray(t, dtype=float)
-    v = np.asarray(v, dtype=float)
-    if t.ndim != 1 or t.shape != v.shape or t.size < 2:
-        raise ValueError("t and v must be 1-D arrays of equal length, at least 2 points")
-    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
-        raise ValueError("t or v holds a value that is not finite")
+    t, v = waveform(t, v)
     above = v >= level
     for index in range(1, t.size):
         if t[index] > after and above[index] and not above[index - 1]:
