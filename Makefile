@@ -25,7 +25,7 @@ signoff: rtl
 
 demo: rtl
 	signoff sim signoff/erdrive.toml whole --corner tt
-	python3 benches/plot_calibration.py $(DEMO_RUN)/calibration.data doc/calibration.png
+	python3 benches/plot_calibration.py $(DEMO_RUN) doc/calibration.png
 
 # build/ also holds private run configurations, so only build outputs go
 clean:
