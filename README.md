@@ -9,7 +9,7 @@ This is the first cut of the whole circuit, shown calibrating itself at the typi
 ```
             input_atten        driver            interstage      output_stack     output_match
 rf_inp/n --[0/6.02 dB pi]--||--[CS pair]--[transformer]--[M1 + M2 stack]--[L, C]--+-- rf_out (50 ohm)
-              att_in     30.9 pF  | vb1 (30 nH coil and 50 ohm to vb1)           vpa   |
+              att_in     30.9 pF  | vb1 (15 nH coil and 50 ohm to vb1)           vpa   |
                                   |                                               tap_atten [0/6.02 dB]
 iref --[bias_dac: 5-bit mirror into a driver-half replica]                             | att_tap
               ^ code[4:0]         ib_stack, ib_det                              envelope_det
