@@ -98,7 +98,7 @@ Findings on the plan
      - Degrades margin on CI time.
      - Drive ladders in one transient, 100 ns a point, a detector search of six steps, and the
        CPU time of every bench written down.
-     - The CPU time of each bench at tt is in the README. The whole sign-off run took 37 minutes
+     - The CPU time of each bench at tt is in the README. The sign-off run took 37 to 41 minutes
        on 8 cores without the model, flow and faults, over the 30-minute aim.
    * - R10
      - The Q = 15 match loses 0.45 to 0.9 dB, so the stack needs more than its 20 mW line, and

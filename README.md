@@ -104,4 +104,4 @@ The CPU time of one run of each bench at the typical corner, one thread, taken f
 | detector_slope | one transient | 72 s |
 | comparator | nine transients | 150 s |
 
-The whole sign-off run took 37 minutes of wall time on 8 cores, most of it in the 120 detector mismatch samples and the four gain benches.
+The spec check of the whole sign-off run took 37 and 41 minutes of wall time on 8 cores in two runs of the same design, most of it in the 120 detector mismatch samples and the four gain benches.
