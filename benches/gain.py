@@ -5,7 +5,7 @@ import numpy as np
 
 from erdrive_run import (BenchError, emf_for_dbm, environment, gain_at_output, input_dbm,
                          output_dbm, run_deck, tone_lines)
-from whole import TONE_OUTPUT_DBM, calibrate, find_tone
+from whole import find_tone, start_up
 
 STEP = 100e-9
 WINDOW = 60e-9
@@ -52,11 +52,7 @@ def main():
     env = environment()
 
     if options.code is None:
-        tone = find_tone(env)
-        result = calibrate(env, tone, "calibration")
-        if abs(result["pout_tone"] - TONE_OUTPUT_DBM) > 0.5:
-            tone += TONE_OUTPUT_DBM - result["pout_tone"]
-            result = calibrate(env, tone, "calibration_corrected")
+        tone, result, _ = start_up(env)
         code = result["code"]
     else:
         code = options.code

@@ -52,16 +52,21 @@ def calibrate(env, tone_dbm, name):
     return result
 
 
-def main():
-    env = environment()
+def start_up(env):
+    """Tone from the reset-held output, a calibration, and one correction if the output misses."""
     tone = find_tone(env)
     result = calibrate(env, tone, "calibration")
     runs = 1
-    # one correction when the calibrated output misses the tone level
     if abs(result["pout_tone"] - TONE_OUTPUT_DBM) > 0.5:
         tone += TONE_OUTPUT_DBM - result["pout_tone"]
         result = calibrate(env, tone, "calibration_corrected")
         runs = 2
+    return tone, result, runs
+
+
+def main():
+    env = environment()
+    tone, result, runs = start_up(env)
     print(f"tone_dbm = {result['pout_tone']:.3f}")
     print(f"time_ns = {result['time_ns']:.1f}")
     print(f"code = {result['code']}")

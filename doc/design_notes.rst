@@ -128,6 +128,22 @@ Icarus time reversal
    reports each as a time reversal of a few picoseconds and keeps its own time. The benches list
    that message as known and fail on any other error.
 
+Tone correction landing at another level
+   With the stack at 6 mA, the ff_cold whole run set the tone at code 16, calibrated to code 0
+   with the output 8 dB low, and after its one correction calibrated to code 16 at +13.6 dBm.
+   It still printed a flatness of 0.05 dB, taken at the wrong level. The bench now leaves the
+   flatness unmeasured when the output misses +6 dBm by more than 0.5 dB after the correction,
+   so such a run fails its row. The 9 mA stack moved ff_cold to code 12 at +5.7 dBm, and ss_hot,
+   whose search now ends at code 31, is the corner where the flatness stays unmeasured.
+
+Stack bench bias after the interface change
+   After the stack replica went to 100 uA, the stack bench still fed 10 uA and read 0.75 mA of
+   idle current. The bench source is now 100 uA.
+
+Calibration plot path
+   ``make demo`` passed the data file where the plot script expects the run folder, so the plot
+   step failed after a good simulation. The target now passes the folder.
+
 Tone envelope past its last point
    The ladder's last drive point reached 4 V, because a B-source pwl extrapolates past its last
    point. The envelope now holds its last level to 1 s.
