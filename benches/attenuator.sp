@@ -1,5 +1,4 @@
 input attenuator block bench
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include $ROOT/spice/passives.spice
 
 vvdd vdd 0 {vdd}

@@ -1,5 +1,4 @@
 erdrive stability over every bias code and both input attenuator states
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include $ROOT/spice/passives.spice
 .include $ROOT/spice/erdrive.spice
 

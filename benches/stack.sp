@@ -2,13 +2,18 @@ output stack block bench with the lumped output match
 .include $ROOT/spice/passives.spice
 
 * supplies and bias
+* The match's choke has a supply source of its own, so that its current is the stack's alone.
 vvpa vpa 0 {vpa}
+vvpa_choke vpa_choke 0 {vpa}
 vvdd vdd 0 {vdd}
-iib vdd ib 100u
+iiref vdd iref 10u
+xbias iref 0 0 0 0 0 vb1 vb1 vcas ib ib_det vdd vpa 0 bias_dac
+* the detector bias into a plain load
+rdet ib_det 0 50k
 
 * stack and match into 50 ohm
 xdut sec drain vb2 ib vpa 0 output_stack
-xmatch drain out vpa output_match
+xmatch drain out vpa_choke output_match
 rload out 0 50
 
 * drive ladder from vb2 through 25 ohm, 80 ns a step, the first 60 ns undriven
@@ -18,7 +23,7 @@ vsmall src2 src dc 0 ac 1
 rsource src2 sec 25
 
 * match alone, for the drain load
-xprobe dprobe oprobe vpa output_match
+xprobe dprobe oprobe vpa_choke output_match
 rprobe oprobe 0 50
 iprobe 0 dprobe dc 0 ac 1
 
@@ -45,14 +50,14 @@ destroy all
 * 50 whole cycles a step after 20 ns of settling
 let dt = 1/(f0*40)
 let tstop = 1260n
-save out sec vpa vvpa#branch
+save out sec vpa vvpa_choke#branch
 tran $&dt $&tstop 0 $&dt
-linearize out sec vpa vvpa#branch
+linearize out sec vpa vvpa_choke#branch
 let c = cos(w0*time)
 let s = sin(w0*time)
 let vo = v(out)
 let vg = v(sec)
-let ip = -vvpa#branch
+let ip = -vvpa_choke#branch
 
 * idle from the undriven window
 let i0 = floor(20n/dt)

@@ -3,7 +3,7 @@
 
 * transmit path
 xatt rf_inp rf_inn ap an att_in vdd vss input_atten
-xdriver ap an gp gn dp dn vb1 vss driver
+xdriver ap an gp gn dp dn vb1 vcas vss driver
 xgate_coil_p gp vb1 coil l=15n
 xgate_coil_n gn vb1 coil l=15n
 xinterstage dp vdd dn sec vb2 transformer lp=10n ls=20n k=0.75 cp=10f cs=0.9p
@@ -11,7 +11,7 @@ xstack sec drain vb2 ib_stack vpa vss output_stack
 xmatch drain rf_out vpa output_match
 
 * bias
-xdac iref code4 code3 code2 code1 code0 vb1 ib_stack ib_det vdd vss bias_dac
+xdac iref code4 code3 code2 code1 code0 vb1 vb1 vcas ib_stack ib_det vdd vpa vss bias_dac
 
 * detector path
 xtap rf_out det_in att_tap vdd vss tap_atten

@@ -14,15 +14,16 @@ xrg2 g2hold g2 vss sky130_fd_pr__res_high_po w=5.73 l=1
 xrtop vpa g2hold vss sky130_fd_pr__res_high_po w=0.69 l=15
 * 74 kohm, keeps the divider near 40 uA
 xrbot g2hold vss vss sky130_fd_pr__res_high_po w=0.69 l=160
-* about 0.85 pF lets the top gate follow the drain, so mid carries about half the drain swing
-xc2 g2hold vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+* about 0.42 pF lets the top gate follow the drain through its gate-drain capacitance, so the
+* mid node carries about half the drain swing (0.85 pF left the top device 62% at ff_cold)
+xc2 g2hold vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 
 * bottom gate bias
-* three 1.5 um replica fingers against 360 um set about 9 mA of idle current from 100 uA, which
+* six 1.5 um replica fingers against 360 um set 8.6 to 9.6 mA of idle current from 200 uA, which
 * keeps the stack's compression late enough for the driver's expansion to match it
-xm3 ib_stack ib_stack vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=0.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=3
-* 1 kohm keeps RF on vb2 off the replica and settles in 6 ns with the vb2 cap
-xrb ib_stack vb2 vss sky130_fd_pr__res_high_po w=0.69 l=2
+xm3 ib_stack ib_stack vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=0.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=6
+* 500 ohm keeps RF on vb2 off the replica and settles in about 8 ns with the vb2 cap
+xrb ib_stack vb2 vss sky130_fd_pr__res_high_po w=0.69 l=1
 * about 5.5 pF, cold end of the secondary, 32 ohm at the carrier in series with the gate's 270 ohm
 * a larger cap would take the replica current too long to charge at power-up
 xcb vb2 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=3

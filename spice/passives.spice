@@ -8,10 +8,12 @@ rloss mid b {6.2832*915e6*l/15}
 
 .subckt transformer p1 ct p2 s1 s2 lp=10n ls=20n k=0.75 cp=0.3p cs=0.9p
 * primary as two coupled halves around the centre tap
+* The halves are fully coupled, so the whole primary is lp while each half is only lp/4.
+* Each half carries half of the whole primary's loss, which gives the whole primary Q = 15.
 lp1 p1 m1 {lp/4}
-rp1 m1 ct {6.2832*915e6*lp/4/15}
+rp1 m1 ct {6.2832*915e6*lp/2/15}
 lp2 ct m2 {lp/4}
-rp2 m2 p2 {6.2832*915e6*lp/4/15}
+rp2 m2 p2 {6.2832*915e6*lp/2/15}
 ls1 s1 m3 {ls}
 rs1 m3 s2 {6.2832*915e6*ls/15}
 * the two halves are close to fully coupled, which makes lp the whole primary
