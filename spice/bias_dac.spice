@@ -5,7 +5,8 @@ xn_ref iref iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58
 xn_copy pref iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xp_ref pref pref vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 m=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* DAC: units at the reference's density, 15 always on and five binary weights
+* DAC: units at the reference's density, about 47 uA each at typical, 15 always on and five binary
+* weights. The replica takes 0.7 to 2.1 mA, so a driver half idles at 0.5 to 1.5 mA.
 xp_offset unit_offset pref vdd vdd sky130_fd_pr__pfet_01v8 w=10.5 l=0.5 m=15 ad=3.045 as=3.045 pd=21.58 ps=21.58
 xp_b0 unit0 pref vdd vdd sky130_fd_pr__pfet_01v8 w=10.5 l=0.5 m=1 ad=3.045 as=3.045 pd=21.58 ps=21.58
 xp_b1 unit1 pref vdd vdd sky130_fd_pr__pfet_01v8 w=10.5 l=0.5 m=2 ad=3.045 as=3.045 pd=21.58 ps=21.58

@@ -13,12 +13,13 @@ xrt_n gn vb1 vss sky130_fd_pr__res_high_po w=5.73 l=2.3 m=4
 xrg_p gp gate_p vss sky130_fd_pr__res_high_po w=5.73 l=0.5 m=12
 xrg_n gn gate_n vss sky130_fd_pr__res_high_po w=5.73 l=0.5 m=12
 
-* common-source pair, 100 x 5 um a side: weak inversion near 1.7 uA/um gives the expansion
-* at about 50 mV of gate swing and enough gm for the gain
+* common-source pair, 100 x 5 um a side: near threshold at 1.7 to 2.7 uA/um it expands at about
+* 50 mV of gate swing and still has the gm for the gain
 xm_p source_p gate_p vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=100 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xm_n source_n gate_n vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=100 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* cascodes of the same size hold the pair's drains near 0.35 V, as in the replica, and take the primary's swing
+* cascodes of the same size hold the pair's drains at 0.3 to 0.4 V, as in the replica, and take the
+* primary's swing, which would otherwise reach past the 1.95 V rating of the pair at ff_cold
 xk_p dp vcas source_p vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=100 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xk_n dn vcas source_n vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=100 ad=1.45 as=1.45 pd=10.58 ps=10.58
 

@@ -1,5 +1,5 @@
 .subckt output_stack sec drain vb2 ib_stack vpa vss
-* bottom device, 360 um so that +8 dBm needs about 0.57 V of gate swing at typical
+* bottom device, 360 um so that +8 dBm needs about 0.37 V of gate swing at typical
 xm1 mid g1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=18
 * about 64 ohm, damps the gate and sets most of the input loss
 xrg1 sec g1 vss sky130_fd_pr__res_high_po w=5.73 l=1 m=2
@@ -10,7 +10,7 @@ xm2 drain g2 mid vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 nf=1 ad=5.8 as=5.8 
 xrg2 g2hold g2 vss sky130_fd_pr__res_high_po w=5.73 l=1
 
 * top gate divider and hold cap
-* 0.91 of vpa, puts the mid node near vpa/2
+* 0.91 of vpa, puts the mid node near half of vpa
 xrtop vpa g2hold vss sky130_fd_pr__res_high_po w=0.69 l=15
 * 74 kohm, keeps the divider near 40 uA
 xrbot g2hold vss vss sky130_fd_pr__res_high_po w=0.69 l=160
@@ -24,7 +24,7 @@ xc2 g2hold vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 xm3 ib_stack ib_stack vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=0.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=6
 * 500 ohm keeps RF on vb2 off the replica and settles in about 8 ns with the vb2 cap
 xrb ib_stack vb2 vss sky130_fd_pr__res_high_po w=0.69 l=1
-* about 5.5 pF, cold end of the secondary, 32 ohm at the carrier in series with the gate's 270 ohm
+* about 5.5 pF, 32 ohm at the carrier, decouples the cold end of the secondary
 * a larger cap would take the replica current too long to charge at power-up
 xcb vb2 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=3
 
