@@ -1,4 +1,5 @@
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -15,7 +16,7 @@ from erdrive_measure import (code_from_levels, dbm_from_peak,  # noqa: E402
 CARRIER = 915e6
 SOURCE_OHM = 50.0
 LOAD_OHM = 50.0
-STANDARD_CELLS = "/opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+STANDARD_CELLS = Path("sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
 LOGIC_IMAGE = ROOT / "build" / "rtl" / "cal_fsm_cosim.vvp"
 SPICE_INIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
 
@@ -38,6 +39,20 @@ def environment():
         }
     except KeyError as missing:
         raise BenchError(f"signoff variable {missing} is not set") from None
+
+
+def standard_cell_include(header):
+    """An .include of the kit's standard cells, or nothing where the header already brings them."""
+    included = re.findall(r'^\s*\.include\s+"?([^"\s]+)"?', header, re.IGNORECASE | re.MULTILINE)
+    if any(Path(path).name == STANDARD_CELLS.name for path in included):
+        return ""
+    kit = os.environ.get("PDK_ROOT")
+    if not kit:
+        raise BenchError("PDK_ROOT is not set, so the kit's standard cells cannot be found")
+    library = Path(kit) / STANDARD_CELLS
+    if not library.is_file():
+        raise BenchError(f"the kit's standard cells are missing at {library}")
+    return f".include {library}\n"
 
 
 def emf_for_dbm(pin_dbm):
@@ -76,11 +91,15 @@ def run_deck(env, name, body, stop, vectors, with_logic):
         logic = (
             f".model cal_logic d_cosim(simulation=\"ivlng\" sim_args=[\"{LOGIC_IMAGE}\"] delay=10p)\n"
             f".include {ROOT}/benches/erdrive_logic.cir\n")
+    try:
+        header = Path(env["header"]).read_text()
+    except OSError as error:
+        raise BenchError(f"cannot read the signoff header {env['header']}: {error}") from None
     text = (
         f"erdrive {name}\n"
         f".include {env['header']}\n"
         f".include {env['netlist']}\n"
-        f".include {STANDARD_CELLS}\n"
+        f"{standard_cell_include(header)}"
         f".include {ROOT}/spice/passives.spice\n"
         f".include {ROOT}/spice/erdrive.spice\n"
         f".include {ROOT}/benches/erdrive_core.cir\n"

@@ -147,3 +147,9 @@ Calibration plot path
 Tone envelope past its last point
    The ladder's last drive point reached 4 V, because a B-source pwl extrapolates past its last
    point. The envelope now holds its last level to 1 s.
+
+Standard cells from a fixed path
+   The whole-circuit decks included the kit's standard cells from an absolute path. The path
+   now comes from PDK_ROOT, and the include is left out where the signoff header already
+   brings the library. The netlist that signoff writes defines the few cells that the blocks
+   use, so ngspice still reports those as redefinitions and keeps the netlist's copy.

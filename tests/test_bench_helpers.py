@@ -77,3 +77,28 @@ def test_stability_post_fails_on_a_missing_run_or_a_short_sweep(tmp_path):
     write_sparameters(tmp_path, 31, 0, frequency[:2], 0 * ones[:2], ones[:2], 0 * ones[:2],
                       0 * ones[:2])
     assert run_post(tmp_path).returncode != 0
+
+
+def test_standard_cells_come_from_the_kit_root(tmp_path, monkeypatch):
+    library = tmp_path / erdrive_run.STANDARD_CELLS
+    library.parent.mkdir(parents=True)
+    library.write_text("* cells\n")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    assert erdrive_run.standard_cell_include("* tt\n.temp 27\n") == f".include {library}\n"
+
+
+def test_standard_cells_are_not_included_twice(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    library = "/kit/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+    assert erdrive_run.standard_cell_include(f'.temp 27\n.include "{library}"\n') == ""
+    assert erdrive_run.standard_cell_include(f".temp 27\n.INCLUDE {library}\n") == ""
+
+
+def test_standard_cells_fail_without_a_kit(tmp_path, monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(erdrive_run.BenchError):
+        erdrive_run.standard_cell_include("* tt\n")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(erdrive_run.BenchError):
+        erdrive_run.standard_cell_include("* tt\n")
+
