@@ -14,11 +14,11 @@ from erdrive_measure import read_wrdata  # noqa: E402
 def main():
     folder = Path(sys.argv[1])
     target = Path(sys.argv[2])
-    # the corrected calibration is the one whose figures the bench printed
-    data = folder / "calibration_corrected.data"
-    if not data.exists():
-        data = folder / "calibration.data"
-    columns = read_wrdata(data)
+    # the last calibration is the one whose figures the bench printed
+    runs = sorted(folder.glob("calibration_*.data"), key=lambda path: int(path.stem.split("_")[1]))
+    if not runs:
+        sys.exit(f"no calibration data in {folder}")
+    columns = read_wrdata(runs[-1])
     time_ns = columns["time"] * 1e9
     vdd = float(np.max(columns["v(done)"]))
     code = sum((columns[f"v(code{bit})"] > vdd / 2).astype(int) << bit for bit in range(5))

@@ -4,6 +4,8 @@ from erdrive_run import (BenchError, code_at, crossing, emf_for_dbm, environment
                          output_dbm, run_deck, tone_lines)
 
 TONE_OUTPUT_DBM = 6.0
+TONE_TOLERANCE_DB = 0.2
+CALIBRATIONS = 3
 RELEASE = 100e-9
 TONE_END = 1300e-9
 STOP = 1450e-9
@@ -53,15 +55,21 @@ def calibrate(env, tone_dbm, name):
 
 
 def start_up(env):
-    """Tone from the reset-held output, a calibration, and one correction if the output misses."""
+    """Tone from the reset-held output, then calibrations and tone corrections until the
+    calibrated output lies within the tolerance of +6 dBm."""
     tone = find_tone(env)
-    result = calibrate(env, tone, "calibration")
-    runs = 1
-    if abs(result["pout_tone"] - TONE_OUTPUT_DBM) > 0.5:
-        tone += TONE_OUTPUT_DBM - result["pout_tone"]
-        result = calibrate(env, tone, "calibration_corrected")
-        runs = 2
-    return tone, result, runs
+    history = []
+    for count in range(1, CALIBRATIONS + 1):
+        result = calibrate(env, tone, f"calibration_{count}")
+        history.append(f"{tone:.2f} dBm tone to code {result['code']} at "
+                       f"{result['pout_tone']:.2f} dBm")
+        miss = TONE_OUTPUT_DBM - result["pout_tone"]
+        if abs(miss) <= TONE_TOLERANCE_DB:
+            return tone, result, count
+        tone += miss
+    raise BenchError(f"the calibrated output did not come within {TONE_TOLERANCE_DB} dB of "
+                     f"{TONE_OUTPUT_DBM:+.0f} dBm in {CALIBRATIONS} calibrations ("
+                     + ", ".join(history) + ")")
 
 
 def main():
@@ -70,12 +78,7 @@ def main():
     print(f"tone_dbm = {result['pout_tone']:.3f}")
     print(f"time_ns = {result['time_ns']:.1f}")
     print(f"code = {result['code']}")
-    # flatness taken at another output level does not show the function, so it is left unmeasured
-    if abs(result["pout_tone"] - TONE_OUTPUT_DBM) <= 0.5:
-        print(f"flat6_db = {abs(result['gain_tone'] - result['gain_low']):.3f}")
-    else:
-        print(f"whole bench: the tone still gives {result['pout_tone']:.2f} dBm after one correction,"
-              " so flat6_db is not measured", file=sys.stderr)
+    print(f"flat6_db = {abs(result['gain_tone'] - result['gain_low']):.3f}")
     print(f"pin_dbm = {result['pin_tone']:.3f}")
     print(f"gain_tone_db = {result['gain_tone']:.3f}")
     print(f"gain_low_db = {result['gain_low']:.3f}")

@@ -153,3 +153,13 @@ Standard cells from a fixed path
    now comes from PDK_ROOT, and the include is left out where the signoff header already
    brings the library. The netlist that signoff writes defines the few cells that the blocks
    use, so ngspice still reports those as redefinitions and keeps the netlist's copy.
+
+One tone correction
+   The whole and gain benches corrected the tone once, and left the flatness unmeasured when
+   the calibrated output still missed +6 dBm by more than 0.5 dB. A working loop could then
+   read as a failure, and a run that missed by less took its flatness at another level than
+   +6 dBm (+6.45 dBm at the typical corner). Both benches now correct the tone and calibrate again
+   until the calibrated output lies within 0.2 dB of +6 dBm, at most three calibrations, print
+   the number as ``calibrations``, and fail when the output does not land. At the typical corner
+   the first calibration chose code 18 at +6.45 dBm, the corrected tone moved the choice to code
+   19 at +6.23 dBm, and the third calibration gave +6.005 dBm at code 19.

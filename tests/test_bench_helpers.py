@@ -102,3 +102,41 @@ def test_standard_cells_fail_without_a_kit(tmp_path, monkeypatch):
     with pytest.raises(erdrive_run.BenchError):
         erdrive_run.standard_cell_include("* tt\n")
 
+
+def fake_calibrations(monkeypatch, outputs):
+    """Calibrations whose output is the tone plus the next gain in outputs."""
+    import whole
+    tones = []
+
+    def calibrate(env, tone, name):
+        tones.append(tone)
+        return {"code": 16, "pout_tone": tone + outputs[len(tones) - 1]}
+
+    monkeypatch.setattr(whole, "find_tone", lambda env: -10.0)
+    monkeypatch.setattr(whole, "calibrate", calibrate)
+    return whole, tones
+
+
+def test_start_up_corrects_the_tone_until_the_output_lands(monkeypatch):
+    # gains of 17, 16.5 and 16.45 dB: +7, +5.5, then +6.05 dBm
+    whole, tones = fake_calibrations(monkeypatch, [17.0, 16.5, 16.45])
+    tone, result, count = whole.start_up({})
+    assert count == 3
+    assert tones == pytest.approx([-10.0, -11.0, -10.5])
+    assert tone == pytest.approx(-10.5) and result["pout_tone"] == pytest.approx(5.95)
+
+
+def test_start_up_stops_at_the_first_landing(monkeypatch):
+    whole, tones = fake_calibrations(monkeypatch, [16.15, 99.0, 99.0])
+    assert whole.start_up({})[2] == 1
+    # +5.75 dBm, then 0.25 dB more tone at 0.1 dB more gain
+    whole, tones = fake_calibrations(monkeypatch, [15.75, 15.85, 99.0])
+    _, result, count = whole.start_up({})
+    assert count == 2 and result["pout_tone"] == pytest.approx(6.1)
+
+
+def test_start_up_fails_when_the_output_does_not_land(monkeypatch):
+    whole, tones = fake_calibrations(monkeypatch, [17.0, 15.0, 17.0])
+    with pytest.raises(erdrive_run.BenchError, match="3 calibrations"):
+        whole.start_up({})
+    assert len(tones) == 3
