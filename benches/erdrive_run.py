@@ -14,6 +14,9 @@ from erdrive_measure import (code_from_levels, dbm_from_peak,  # noqa: E402
                              gain_at_output, read_wrdata, rising_crossing)
 
 CARRIER = 915e6
+LADDER_START = 150e-9
+LADDER_STEP = 100e-9
+LADDER_WINDOW = 60e-9
 SOURCE_OHM = 50.0
 LOAD_OHM = 50.0
 STANDARD_CELLS = Path("sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
@@ -55,6 +58,11 @@ def standard_cell_include(header):
     return f".include {library}\n"
 
 
+def transient(stop):
+    """Analysis line of a transient to stop, on the step of every bench of the whole circuit."""
+    return f".tran 40p {stop:.6g} 0 40p\n"
+
+
 def emf_for_dbm(pin_dbm):
     """Peak EMF a side of the differential tone for an available power in dBm."""
     return differential_emf(pin_dbm, SOURCE_OHM)
@@ -78,7 +86,7 @@ def tone_lines(steps):
     )
 
 
-def run_deck(env, name, body, stop, vectors, with_logic):
+def run_deck(env, name, body, analysis, vectors, with_logic):
     """Write one deck around the bench fragments, run ngspice, return its wrdata columns."""
     folder = env["folder"]
     deck = folder / f"{name}.sp"
@@ -104,7 +112,7 @@ def run_deck(env, name, body, stop, vectors, with_logic):
         f".include {ROOT}/spice/erdrive.spice\n"
         f".include {ROOT}/benches/erdrive_core.cir\n"
         f"{logic}{body}"
-        f".tran 40p {stop:.6g} 0 40p\n"
+        f"{analysis}"
         ".control\n"
         "set num_threads=1\n"
         "set wr_singlescale\n"
@@ -158,3 +166,38 @@ def code_at(columns, time, vdd):
         return code_from_levels(levels, vdd)
     except ValueError as error:
         raise BenchError(f"code pins at {time:.3g} s: {error}") from None
+
+
+def forced_code_lines(env, code):
+    """Deck lines that hold the code pins at a code through kit buffers, with the detector idle."""
+    if not 0 <= code <= 31:
+        raise BenchError(f"code {code} is outside 0 to 31")
+    lines = "".join(f".param code{bit}_bit={(code >> bit) & 1}\n" for bit in range(5))
+    return lines + f".include {env['root']}/benches/erdrive_forced.cir\n"
+
+
+def ladder(env, code, drives_dbm, name, start=LADDER_START):
+    """Input, output, gain and supply power at each drive point of one transient at a forced code.
+
+    The first drive point lasts from the supply ramp to start plus one step, each later one a
+    step, and each is measured over the last window of its step.
+    """
+    steps = [(start + index * LADDER_STEP, emf_for_dbm(drive))
+             for index, drive in enumerate(drives_dbm)]
+    body = tone_lines([(0.0, steps[0][1])] + steps[1:]) + forced_code_lines(env, code)
+    stop = start + len(steps) * LADDER_STEP
+    columns = run_deck(env, name, body, transient(stop),
+                       ["v(rf_out)", "v(tone_p)", "i(vvdd)", "i(vvpa)"], with_logic=False)
+    time = columns["time"]
+    pin, pout, power = [], [], []
+    for index in range(len(steps)):
+        end = start + (index + 1) * LADDER_STEP
+        begin = end - LADDER_WINDOW
+        pin.append(input_dbm(columns, begin, end))
+        pout.append(output_dbm(columns, begin, end))
+        inside = (time >= begin) & (time <= end)
+        supply = (env["vdd"] * -np.trapezoid(columns["i(vvdd)"][inside], time[inside])
+                  + env["vpa"] * -np.trapezoid(columns["i(vvpa)"][inside], time[inside]))
+        power.append(supply / (time[inside][-1] - time[inside][0]) * 1e3)
+    pin, pout = np.array(pin), np.array(pout)
+    return {"pin": pin, "pout": pout, "gain": pout - pin, "power": np.array(power)}

@@ -3,40 +3,24 @@ import sys
 
 import numpy as np
 
-from erdrive_run import (BenchError, emf_for_dbm, environment, gain_at_output, input_dbm,
-                         output_dbm, run_deck, tone_lines)
+from erdrive_run import BenchError, environment, gain_at_output, ladder
 from whole import find_tone, start_up
 
-STEP = 100e-9
-WINDOW = 60e-9
-START = 150e-9
 # drive points relative to the tone, small signal first
 LADDER_DB = [-24.0, -12.0, -6.0, -3.0, 0.0, 1.0, 2.0, 3.0, 4.0]
 
 
-def ladder(env, code, tone_dbm):
-    """Gain and supply power at each drive point with the code forced through kit buffers."""
-    steps = [(START + index * STEP, emf_for_dbm(tone_dbm + offset))
-             for index, offset in enumerate(LADDER_DB)]
-    body = tone_lines([(0.0, steps[0][1])] + steps[1:])
-    body += "".join(f".param code{bit}_bit={(code >> bit) & 1}\n" for bit in range(5))
-    body += f".include {env['root']}/benches/erdrive_forced.cir\n"
-    stop = START + len(LADDER_DB) * STEP
-    columns = run_deck(env, f"ladder_{code}", body, stop,
-                       ["v(rf_out)", "v(tone_p)", "i(vvdd)", "i(vvpa)"], with_logic=False)
-    time = columns["time"]
-    pout, gain, power = [], [], []
-    for index in range(len(LADDER_DB)):
-        end = START + (index + 1) * STEP
-        begin = end - WINDOW
-        out = output_dbm(columns, begin, end)
-        pout.append(out)
-        gain.append(out - input_dbm(columns, begin, end))
-        inside = (time >= begin) & (time <= end)
-        supply = (env["vdd"] * -np.trapezoid(columns["i(vvdd)"][inside], time[inside])
-                  + env["vpa"] * -np.trapezoid(columns["i(vvpa)"][inside], time[inside]))
-        power.append(supply / (time[inside][-1] - time[inside][0]) * 1e3)
-    return {"pout": np.array(pout), "gain": np.array(gain), "power": np.array(power)}
+def measure(env, code, tone_dbm):
+    """The drive ladder at a code, with its small-signal point repeated at the end.
+
+    The first window follows the supply ramp by 170 ns, so the repeat shows whether the
+    bias had settled by then.
+    """
+    drives = [tone_dbm + offset for offset in LADDER_DB + LADDER_DB[:1]]
+    points = ladder(env, code, drives, f"ladder_{code}")
+    curve = {key: values[:-1] for key, values in points.items()}
+    curve["ss_repeat_db"] = float(points["gain"][-1] - points["gain"][0])
+    return curve
 
 
 def deviation(curve, level_dbm):
@@ -58,28 +42,36 @@ def main():
         code = options.code
         tone = options.tone_dbm if options.tone_dbm is not None else find_tone(env)
 
-    curve = ladder(env, code, tone)
+    curve = measure(env, code, tone)
     dev6 = deviation(curve, 6.0)
     dev8 = deviation(curve, 8.0)
     power8 = float(np.interp(8.0, curve["pout"], curve["power"]))
     for offset, out, gain, power in zip(LADDER_DB, curve["pout"], curve["gain"], curve["power"]):
         print(f"ladder {offset:+.1f} dB: out {out:.3f} dBm, gain {gain:.3f} dB, {power:.2f} mW")
+    print(f"ladder code {code}: small signal repeated at the end moves the gain by "
+          f"{curve['ss_repeat_db']:+.4f} dB")
     print(f"code = {code}")
     print(f"ss_db = {curve['gain'][0]:.3f}")
     print(f"dev6_db = {abs(dev6):.3f}")
     print(f"dev8_db = {abs(dev8):.3f}")
     print(f"power_mw = {power8:.2f}")
     if options.code is not None:
+        print(f"ss_repeat_db = {abs(curve['ss_repeat_db']):.4f}")
         return
 
     neighbours = [n for n in (code - 1, code + 1) if 0 <= n <= 31]
-    worse, steps = [], []
+    worse, steps, repeats = [], [], [abs(curve["ss_repeat_db"])]
     for neighbour in neighbours:
-        neighbour_dev6 = deviation(ladder(env, neighbour, tone), 6.0)
+        neighbour_curve = measure(env, neighbour, tone)
+        neighbour_dev6 = deviation(neighbour_curve, 6.0)
+        print(f"ladder code {neighbour}: small signal repeated at the end moves the gain by "
+              f"{neighbour_curve['ss_repeat_db']:+.4f} dB")
         worse.append(abs(dev6) - abs(neighbour_dev6))
         steps.append(abs(neighbour_dev6 - dev6))
+        repeats.append(abs(neighbour_curve["ss_repeat_db"]))
     print(f"excess_db = {max(worse):.3f}")
     print(f"step_db = {max(steps):.3f}")
+    print(f"ss_repeat_db = {max(repeats):.4f}")
 
 
 if __name__ == "__main__":

@@ -1,7 +1,7 @@
 import sys
 
 from erdrive_run import (BenchError, code_at, crossing, emf_for_dbm, environment, input_dbm,
-                         output_dbm, run_deck, tone_lines)
+                         output_dbm, run_deck, tone_lines, transient)
 
 TONE_OUTPUT_DBM = 6.0
 TONE_TOLERANCE_DB = 0.2
@@ -21,7 +21,7 @@ def find_tone(env):
     second = first + 3.0
     body = tone_lines([(0.0, emf_for_dbm(first)), (300e-9, emf_for_dbm(second))])
     body += ".param release=1\n"
-    columns = run_deck(env, "tone", body, 500e-9, PROBE_VECTORS, with_logic=True)
+    columns = run_deck(env, "tone", body, transient(500e-9), PROBE_VECTORS, with_logic=True)
     points = [(input_dbm(columns, 200e-9, 300e-9), output_dbm(columns, 200e-9, 300e-9)),
               (input_dbm(columns, 400e-9, 500e-9), output_dbm(columns, 400e-9, 500e-9))]
     (pin_a, pout_a), (pin_b, pout_b) = points
@@ -36,7 +36,7 @@ def calibrate(env, tone_dbm, name):
     emf = emf_for_dbm(tone_dbm)
     body = tone_lines([(0.0, emf), (TONE_END, emf / 2)])
     body += f".param release={RELEASE:.6g}\n"
-    columns = run_deck(env, name, body, STOP, CALIBRATION_VECTORS, with_logic=True)
+    columns = run_deck(env, name, body, transient(STOP), CALIBRATION_VECTORS, with_logic=True)
     released = crossing(columns, "v(reset_pad)", env["vdd"] / 2)
     done = crossing(columns, "v(done)", env["vdd"] / 2, after=released)
     if done > TONE_END - 150e-9:

@@ -163,3 +163,9 @@ One tone correction
    the number as ``calibrations``, and fail when the output does not land. At the typical corner
    the first calibration chose code 18 at +6.45 dBm, the corrected tone moved the choice to code
    19 at +6.23 dBm, and the third calibration gave +6.005 dBm at code 19.
+
+Small-signal window during the bias start-up
+   The gain ladder's small-signal point is its first window, 170 to 230 ns after the supply
+   ramp, while vb1 and vb2 may still be settling. The gain bench now repeats the point at the
+   end of each ladder and prints the largest difference as ``ss_repeat_db``, which the row
+   gain_ladder_settled holds to 0.02 dB.
