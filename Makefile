@@ -27,6 +27,27 @@ demo: rtl
 	signoff sim signoff/erdrive.toml whole --corner tt
 	python3 benches/plot_calibration.py $(DEMO_RUN) doc/calibration.png
 
+# The sweep is not part of make test. Each corner runs one simulation at a time, for about
+# 95 CPU minutes. The CSV and plot are written even when a code fails, and the target then fails.
+SWEEP_CORNERS := tt ss_cold ss_hot ff_cold
+SWEEP_CODES := 0-31
+SWEEP_FOLDER := $(BUILD)/signoff/erdrive.sim.sweep
+SWEEP_LOG := $(BUILD)/sweep.log
+comma := ,
+empty :=
+space := $(empty) $(empty)
+SWEEP_COMMAND = signoff sim signoff/erdrive.toml sweep --corner $(subst $(space),$(comma),$(strip $(SWEEP_CORNERS))) -j 4 -D sweep_codes=$(SWEEP_CODES)
+
+.PHONY: sweep
+sweep:
+	mkdir -p $(BUILD)
+	commit=$$(git describe --always --dirty); status=0; \
+	$(SWEEP_COMMAND) > $(SWEEP_LOG) 2>&1 || status=$$?; cat $(SWEEP_LOG); \
+	python3 benches/sweep_report.py --codes $(SWEEP_CODES) --command "$(SWEEP_COMMAND)" \
+		--commit "$$commit" \
+		--views "$$(grep '^Not a sign-off' $(SWEEP_LOG))" --csv doc/sweep.csv --plot doc/sweep.png \
+		$(addprefix $(SWEEP_FOLDER)/spec/sweep/,$(SWEEP_CORNERS)) && exit $$status
+
 # build/ also holds private run configurations, so only build outputs go
 clean:
 	rm -rf $(BUILD)/rtl $(BUILD)/signoff

@@ -1,7 +1,8 @@
 * supplies ramp in 20 ns behind their own resistance
-vvdd vdd_source 0 pwl(0 0 20n {vdd})
+* A transient starts from the pwl value at time zero, while .op and .ac take the dc value.
+vvdd vdd_source 0 dc {vdd} pwl(0 0 20n {vdd})
 rvdd vdd_source vdd 0.1
-vvpa vpa_source 0 pwl(0 0 20n {vpa})
+vvpa vpa_source 0 dc {vpa} pwl(0 0 20n {vpa})
 rvpa vpa_source vpa 0.1
 vvss vss 0 0
 iiref vdd iref 10u

@@ -169,3 +169,31 @@ Small-signal window during the bias start-up
    ramp, while vb1 and vb2 may still be settling. The gain bench now repeats the point at the
    end of each ladder and prints the largest difference as ``ss_repeat_db``, which the row
    gain_ladder_settled holds to 0.02 dB.
+
+Parallel runs of one bench
+   A second ``signoff sim`` of the sweep bench at another corner was refused because the first
+   run held build/signoff/erdrive.sim.sweep. ``make sweep`` therefore runs every corner in one
+   ``signoff sim`` with the corners in a list and ``-j 4``.
+
+Slow bias start at low codes
+   The first sweep ladder at ss_hot and code 0 read a small-signal gain of -9.6 dB, where an
+   AC analysis at the operating point gave +1.2 dB. At code 0 the DAC current charges vb1,
+   which carries the input coupling capacitors, so vb1 comes within 0.1 mV of its final value
+   only 790 ns after the supply ramp starts. vb2 takes 330 ns at ss_hot, at code 0 and at code
+   31 alike. Each code of the sweep now runs a bias-only transient first and starts its ladder
+   late enough for the first window to follow the settled bias.
+
+Ladder from the operating point
+   Starting the sweep ladder from an operating point with the supplies already up, to avoid
+   the wait, failed. At the operating point the comparator's SR latch sat at 0.75 V on both
+   outputs and the transient stopped with a time step too small at 2.5 ps. With a .nodeset on
+   the latch the transient still advanced only 14 ps in ten minutes. The sweep keeps the
+   supply ramp of the other benches.
+
+Bias disturbed by the large drive
+   At ss_hot and code 0 the small-signal gain repeated at the end of the sweep ladder was
+   0.93 dB below the one at its start, although the bias had settled before the first window.
+   The driver then sits below threshold and expands by more than 5 dB at +6 dBm, and 100 ns of
+   small signal does not restore the bias that the large drive points displaced. The sweep
+   prints the difference for every code and adds a remark to every code where it exceeds
+   0.02 dB.

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from erdrive_measure import (code_from_levels, differential_available_dbm, differential_emf,
-                             rising_crossing)
+                             rising_crossing, settling_time)
 
 
 def test_rising_crossing_interpolates_between_samples():
@@ -57,3 +57,27 @@ def test_differential_emf_fails_on_bad_input():
         differential_emf(float("nan"), 50.0)
     with pytest.raises(ValueError):
         differential_emf(-10.0, 0.0)
+
+
+def test_settling_time_of_a_known_exponential():
+    # 0.5 V approached with a 40 ns time constant stays within 0.1 mV after 40 ln(5000) ns
+    t = np.arange(0.0, 1.5e-6, 1e-9)
+    rising = 0.5 * (1 - np.exp(-t / 40e-9))
+    expected = 40e-9 * math.log(0.5 / 0.1e-3)
+    assert settling_time(t, rising, 0.1e-3, 300e-9) == pytest.approx(expected, abs=2e-9)
+    falling = 1.0 - rising
+    assert settling_time(t, falling, 0.1e-3, 300e-9) == pytest.approx(expected, abs=2e-9)
+    assert settling_time(t, np.full(t.size, 0.3), 0.1e-3, 300e-9) == 0.0
+
+
+def test_settling_time_fails_while_still_moving_or_on_bad_input():
+    t = np.arange(0.0, 1.5e-6, 1e-9)
+    slow = 0.5 * (1 - np.exp(-t / 400e-9))
+    with pytest.raises(ValueError):
+        settling_time(t, slow, 0.1e-3, 300e-9)
+    with pytest.raises(ValueError):
+        settling_time(t[::-1], slow, 0.1e-3, 300e-9)
+    with pytest.raises(ValueError):
+        settling_time(t, slow, 0.0, 300e-9)
+    with pytest.raises(ValueError):
+        settling_time(t, slow[:-1], 0.1e-3, 300e-9)

@@ -33,3 +33,22 @@ def code_from_levels(levels, vdd):
             raise ValueError(f"bit {bit} sits at {level:.3f} V, not a logic level")
         code |= int(level > vdd / 2) << bit
     return code
+
+
+def settling_time(t, v, tolerance, quiet):
+    """Time from which v stays within tolerance of its last value.
+
+    v must have stayed within the tolerance for at least the last quiet seconds, or the
+    signal is taken as still moving and the call fails.
+    """
+    t, v = waveform(t, v)
+    if np.any(np.diff(t) <= 0):
+        raise ValueError("t must increase")
+    if not (tolerance > 0 and quiet > 0):
+        raise ValueError("tolerance and quiet must be positive")
+    outside = np.nonzero(np.abs(v - v[-1]) > tolerance)[0]
+    settled = t[0] if outside.size == 0 else t[outside[-1] + 1]
+    if t[-1] - settled < quiet:
+        raise ValueError(f"the signal still moves {(t[-1] - settled) * 1e9:.0f} ns "
+                         "before the end")
+    return float(settled)
