@@ -36,8 +36,9 @@ def main():
     env = environment()
 
     if options.code is None:
-        tone, result, _ = start_up(env)
+        tone, result, calibrations = start_up(env)
         code = result["code"]
+        print(f"calibrations = {calibrations}")
     else:
         code = options.code
         tone = options.tone_dbm if options.tone_dbm is not None else find_tone(env)
