@@ -7,6 +7,7 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "python"))
 from erdrive_measure import next_code_steps, read_code_rows  # noqa: E402
@@ -15,12 +16,13 @@ from sweep import parse_codes  # noqa: E402
 FIELDS = ["corner", "code", "ss_db", "dev6_db", "dev8_db", "step6_db", "flat6_db",
           "ss_repeat_db", "ss_estimate_db", "settle_ns", "top_dbm", "reason", "run"]
 MAIN_FIELDS = ["ss_db", "dev6_db", "dev8_db", "flat6_db"]
+# figure, axis label, and the axis range where the calibration can land (None: the data's own)
 PANELS = [
-    ("ss_db", "small-signal gain (dB)"),
-    ("flat6_db", "gain at +6 dBm less gain at\n6.02 dB lower drive (dB)"),
-    ("dev6_db", "gain at +6 dBm less\nsmall-signal gain (dB)"),
-    ("step6_db", "change of the +6 dBm deviation\nto the next code (dB)"),
-    ("dev8_db", "gain at +8 dBm less\nsmall-signal gain (dB)"),
+    ("ss_db", "small-signal gain (dB)", None),
+    ("flat6_db", "gain at +6 dBm less gain at\n6.02 dB lower drive (dB)", (-1.5, 1.5)),
+    ("dev6_db", "gain at +6 dBm less\nsmall-signal gain (dB)", (-1.5, 1.5)),
+    ("step6_db", "change of the +6 dBm deviation\nto the next code (dB)", (-0.3, 0.3)),
+    ("dev8_db", "gain at +8 dBm less\nsmall-signal gain (dB)", (-1.5, 1.5)),
 ]
 
 
@@ -65,15 +67,26 @@ def write_table(path, rows, generator):
 def plot(path, rows, corners, generator):
     figure, axes = plt.subplots(3, 2, sharex=True, figsize=(8.5, 8.0))
     axes = axes.flatten()
-    for axis, (name, label) in zip(axes, PANELS):
+    for axis, (name, label, limits) in zip(axes, PANELS):
         for corner in corners:
             own = [row for row in rows if row["corner"] == corner]
-            codes = [row["code"] for row in own]
-            values = [row.get(name) if row.get(name) is not None else float("nan") for row in own]
-            axis.plot(codes, values, marker=".", label=corner)
-        if name != "ss_db":
+            codes = np.array([row["code"] for row in own])
+            values = np.array([row.get(name) if row.get(name) is not None else np.nan
+                               for row in own], dtype=float)
+            if limits is None:
+                axis.plot(codes, values, marker=".", label=corner)
+                continue
+            # off-scale points sit on the edge as triangles pointing where they lie
+            shown = np.clip(values, *limits)
+            line, = axis.plot(codes, shown, marker=".", label=corner)
+            below, above = values < limits[0], values > limits[1]
+            axis.plot(codes[below], shown[below], "v", color=line.get_color())
+            axis.plot(codes[above], shown[above], "^", color=line.get_color())
+            axis.set_ylim(limits[0] * 1.05, limits[1] * 1.05)
             axis.axhline(0.0, color="grey", linewidth=0.8)
         axis.set_ylabel(label, fontsize=8)
+        axis.set_xlim(-0.5, 31.5)
+        axis.set_xticks(range(0, 32, 4))
         axis.tick_params(labelsize=8)
         axis.grid(alpha=0.3)
     # the lowest panel of each column carries the code axis
