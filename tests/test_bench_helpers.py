@@ -77,3 +77,66 @@ def test_stability_post_fails_on_a_missing_run_or_a_short_sweep(tmp_path):
     write_sparameters(tmp_path, 31, 0, frequency[:2], 0 * ones[:2], ones[:2], 0 * ones[:2],
                       0 * ones[:2])
     assert run_post(tmp_path).returncode != 0
+
+
+def test_standard_cells_come_from_the_kit_root(tmp_path, monkeypatch):
+    library = tmp_path / erdrive_run.STANDARD_CELLS
+    library.parent.mkdir(parents=True)
+    library.write_text("* cells\n")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    assert erdrive_run.standard_cell_include("* tt\n.temp 27\n") == f".include {library}\n"
+
+
+def test_standard_cells_are_not_included_twice(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    library = "/kit/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+    assert erdrive_run.standard_cell_include(f'.temp 27\n.include "{library}"\n') == ""
+    assert erdrive_run.standard_cell_include(f".temp 27\n.INCLUDE {library}\n") == ""
+
+
+def test_standard_cells_fail_without_a_kit(tmp_path, monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(erdrive_run.BenchError):
+        erdrive_run.standard_cell_include("* tt\n")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(erdrive_run.BenchError):
+        erdrive_run.standard_cell_include("* tt\n")
+
+
+def fake_calibrations(monkeypatch, outputs):
+    """Calibrations whose output is the tone plus the next gain in outputs."""
+    import whole
+    tones = []
+
+    def calibrate(env, tone, name):
+        tones.append(tone)
+        return {"code": 16, "pout_tone": tone + outputs[len(tones) - 1]}
+
+    monkeypatch.setattr(whole, "find_tone", lambda env: -10.0)
+    monkeypatch.setattr(whole, "calibrate", calibrate)
+    return whole, tones
+
+
+def test_start_up_corrects_the_tone_until_the_output_lands(monkeypatch):
+    # gains of 17, 16.5 and 16.45 dB: +7, +5.5, then +6.05 dBm
+    whole, tones = fake_calibrations(monkeypatch, [17.0, 16.5, 16.45])
+    tone, result, count = whole.start_up({})
+    assert count == 3
+    assert tones == pytest.approx([-10.0, -11.0, -10.5])
+    assert tone == pytest.approx(-10.5) and result["pout_tone"] == pytest.approx(5.95)
+
+
+def test_start_up_stops_at_the_first_landing(monkeypatch):
+    whole, tones = fake_calibrations(monkeypatch, [16.15, 99.0, 99.0])
+    assert whole.start_up({})[2] == 1
+    # +5.75 dBm, then 0.25 dB more tone at 0.1 dB more gain
+    whole, tones = fake_calibrations(monkeypatch, [15.75, 15.85, 99.0])
+    _, result, count = whole.start_up({})
+    assert count == 2 and result["pout_tone"] == pytest.approx(6.1)
+
+
+def test_start_up_fails_when_the_output_does_not_land(monkeypatch):
+    whole, tones = fake_calibrations(monkeypatch, [17.0, 15.0, 17.0])
+    with pytest.raises(erdrive_run.BenchError, match="3 calibrations"):
+        whole.start_up({})
+    assert len(tones) == 3
