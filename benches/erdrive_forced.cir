@@ -4,7 +4,9 @@ xbuffer_latch vss vss vss vdd vdd latch sky130_fd_sc_hd__buf_2
 xbuffer_sample_b vss vss vss vdd vdd sample_b sky130_fd_sc_hd__buf_2
 xbuffer_sample_a vss vss vss vdd vdd sample_a sky130_fd_sc_hd__buf_2
 xbuffer_att_tap vss vss vss vdd vdd att_tap sky130_fd_sc_hd__buf_2
-xbuffer_att_in vss vss vss vdd vdd att_in sky130_fd_sc_hd__buf_2
+* the input attenuator switches to 6.02 dB at att_in_at, by default long after the run ends
+vatt_in att_in_b 0 pwl(0 0 {att_in_at} 0 {att_in_at+0.1n} {vdd})
+xbuffer_att_in att_in_b vss vss vdd vdd att_in sky130_fd_sc_hd__buf_2
 vcode4 code4_b 0 {vdd*code4_bit}
 vcode3 code3_b 0 {vdd*code3_bit}
 vcode2 code2_b 0 {vdd*code2_bit}

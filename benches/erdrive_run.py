@@ -168,15 +168,19 @@ def code_at(columns, time, vdd):
         raise BenchError(f"code pins at {time:.3g} s: {error}") from None
 
 
-def forced_code_lines(env, code):
-    """Deck lines that hold the code pins at a code through kit buffers, with the detector idle."""
+def forced_code_lines(env, code, attenuate_at=1.0):
+    """Deck lines that hold the code pins at a code through kit buffers, with the detector idle.
+
+    The input attenuator switches to 6.02 dB at attenuate_at, by default long after any run.
+    """
     if not 0 <= code <= 31:
         raise BenchError(f"code {code} is outside 0 to 31")
     lines = "".join(f".param code{bit}_bit={(code >> bit) & 1}\n" for bit in range(5))
+    lines += f".param att_in_at={attenuate_at:.6g}\n"
     return lines + f".include {env['root']}/benches/erdrive_forced.cir\n"
 
 
-def ladder(env, code, drives_dbm, name, start=LADDER_START):
+def ladder(env, code, drives_dbm, name, start=LADDER_START, extra_vectors=()):
     """Input, output, gain and supply power at each drive point of one transient at a forced code.
 
     The first drive point lasts from the supply ramp to start plus one step, each later one a
@@ -187,12 +191,14 @@ def ladder(env, code, drives_dbm, name, start=LADDER_START):
     body = tone_lines([(0.0, steps[0][1])] + steps[1:]) + forced_code_lines(env, code)
     stop = start + len(steps) * LADDER_STEP
     columns = run_deck(env, name, body, transient(stop),
-                       ["v(rf_out)", "v(tone_p)", "i(vvdd)", "i(vvpa)"], with_logic=False)
+                       ["v(rf_out)", "v(tone_p)", "i(vvdd)", "i(vvpa)", *extra_vectors],
+                       with_logic=False)
     time = columns["time"]
-    pin, pout, power = [], [], []
+    pin, pout, power, windows = [], [], [], []
     for index in range(len(steps)):
         end = start + (index + 1) * LADDER_STEP
         begin = end - LADDER_WINDOW
+        windows.append((begin, end))
         pin.append(input_dbm(columns, begin, end))
         pout.append(output_dbm(columns, begin, end))
         inside = (time >= begin) & (time <= end)
@@ -200,4 +206,5 @@ def ladder(env, code, drives_dbm, name, start=LADDER_START):
                   + env["vpa"] * -np.trapezoid(columns["i(vvpa)"][inside], time[inside]))
         power.append(supply / (time[inside][-1] - time[inside][0]) * 1e3)
     pin, pout = np.array(pin), np.array(pout)
-    return {"pin": pin, "pout": pout, "gain": pout - pin, "power": np.array(power)}
+    return {"pin": pin, "pout": pout, "gain": pout - pin, "power": np.array(power),
+            "columns": columns, "windows": windows}

@@ -3,24 +3,101 @@ import sys
 
 import numpy as np
 
-from erdrive_run import BenchError, environment, gain_at_output, ladder
+from erdrive_run import (CARRIER, BenchError, emf_for_dbm, environment, forced_code_lines,
+                         gain_at_output, ladder, run_deck, tone_lines, transient)
+from erdrive_measure import fundamental, peak_across, return_loss_db, swing_share
 from whole import find_tone, start_up
 
 # drive points relative to the tone, small signal first
 LADDER_DB = [-24.0, -12.0, -6.0, -3.0, 0.0, 1.0, 2.0, 3.0, 4.0]
 
+# device terminals for the voltage stress at the ladder's top drive
+DRIVER_SIDES = [("dp", "pair_drain_p", "gate_p"), ("dn", "pair_drain_n", "gate_n")]
+STRESS_VECTORS = ["v(xdut.dp)", "v(xdut.dn)", "v(xdut.vcas)", "v(xdut.drain)",
+                  "v(xdut.xdriver.pair_drain_p)", "v(xdut.xdriver.pair_drain_n)",
+                  "v(xdut.xdriver.gate_p)", "v(xdut.xdriver.gate_n)",
+                  "v(xdut.xstack.mid)", "v(xdut.xstack.g1)", "v(xdut.xstack.g2)",
+                  "l.xdut.xmatch.xchoke.lcoil#branch"]
 
-def measure(env, code, tone_dbm):
+# input match at the tone: 0 dB state, then the 6.02 dB state from INPUT_SWITCH
+INPUT_SWITCH = 300e-9
+INPUT_STOP = 500e-9
+INPUT_WINDOW = 60e-9
+SOURCE_OHM = 100.0
+
+
+def measure(env, code, tone_dbm, extra_vectors=()):
     """The drive ladder at a code, with its small-signal point repeated at the end.
 
     The first window follows the supply ramp by 170 ns, so the repeat shows whether the
     bias had settled by then.
     """
     drives = [tone_dbm + offset for offset in LADDER_DB + LADDER_DB[:1]]
-    points = ladder(env, code, drives, f"ladder_{code}")
-    curve = {key: values[:-1] for key, values in points.items()}
+    points = ladder(env, code, drives, f"ladder_{code}", extra_vectors=extra_vectors)
+    curve = {key: points[key][:-1] for key in ("pin", "pout", "gain", "power")}
     curve["ss_repeat_db"] = float(points["gain"][-1] - points["gain"][0])
+    curve["columns"] = points["columns"]
+    curve["windows"] = points["windows"]
     return curve
+
+
+def stress(curve):
+    """Peak voltages across the driver and stack devices at the ladder's top drive, the stack's
+    mid-node share of the drain swing there, and the stack's idle current at small signal."""
+    columns = curve["columns"]
+    time = columns["time"]
+    begin, end = curve["windows"][len(LADDER_DB) - 1]
+
+    def node(name):
+        return columns[f"v(xdut.{name})"]
+
+    zero = np.zeros_like(time)
+    figures = {"driver_vds_v": [], "driver_vdg_v": [], "cascode_vds_v": [], "cascode_vdg_v": []}
+    for drain, pair_drain, gate in DRIVER_SIDES:
+        pair = node(f"xdriver.{pair_drain}")
+        figures["driver_vds_v"].append(peak_across(time, pair, zero, begin, end))
+        figures["driver_vdg_v"].append(
+            peak_across(time, pair, node(f"xdriver.{gate}"), begin, end))
+        figures["cascode_vds_v"].append(peak_across(time, node(drain), pair, begin, end))
+        figures["cascode_vdg_v"].append(peak_across(time, node(drain), node("vcas"), begin, end))
+    result = {name: max(values) for name, values in figures.items()}
+    mid, drain = node("xstack.mid"), node("drain")
+    result["stack_bottom_vds_v"] = peak_across(time, mid, zero, begin, end)
+    result["stack_bottom_vdg_v"] = peak_across(time, mid, node("xstack.g1"), begin, end)
+    result["stack_top_vds_v"] = peak_across(time, drain, mid, begin, end)
+    result["stack_top_vdg_v"] = peak_across(time, drain, node("xstack.g2"), begin, end)
+    result["stack_mid_share"] = swing_share(time, mid, drain, begin, end)
+    first_begin, first_end = curve["windows"][0]
+    inside = (time >= first_begin) & (time <= first_end)
+    choke = columns["l.xdut.xmatch.xchoke.lcoil#branch"][inside]
+    result["stack_idle_ma"] = float(abs(np.trapezoid(choke, time[inside]))
+                                    / (time[inside][-1] - time[inside][0]) * 1e3)
+    return result
+
+
+def input_match(env, code, tone_dbm):
+    """Input step and return loss at rf_inp, at the tone and a forced code, in both states."""
+    body = tone_lines([(0.0, emf_for_dbm(tone_dbm))])
+    body += forced_code_lines(env, code, attenuate_at=INPUT_SWITCH)
+    vectors = ["v(tone_p)", "v(tone_n)", "v(rf_inp)", "v(rf_inn)", "v(xdut.ap)", "v(xdut.an)"]
+    columns = run_deck(env, f"input_{code}", body, transient(INPUT_STOP), vectors,
+                       with_logic=False)
+    time = columns["time"]
+    cycles = int(np.floor(INPUT_WINDOW * CARRIER))
+    states = []
+    for end in (INPUT_SWITCH, INPUT_STOP):
+        start = end - cycles / CARRIER
+
+        def phasor(positive, negative):
+            return fundamental(time, columns[positive] - columns[negative], CARRIER, start, cycles)
+
+        source = phasor("v(tone_p)", "v(tone_n)")
+        pin = phasor("v(rf_inp)", "v(rf_inn)")
+        drive = phasor("v(xdut.ap)", "v(xdut.an)")
+        states.append((return_loss_db(source, pin, SOURCE_OHM), abs(drive)))
+    (return_loss_0, drive_0), (return_loss_6, drive_6) = states
+    return {"input_step_db": 20 * np.log10(drive_0 / drive_6),
+            "input_rl0_db": return_loss_0, "input_rl6_db": return_loss_6}
 
 
 def deviation(curve, level_dbm):
@@ -43,7 +120,7 @@ def main():
         code = options.code
         tone = options.tone_dbm if options.tone_dbm is not None else find_tone(env)
 
-    curve = measure(env, code, tone)
+    curve = measure(env, code, tone, STRESS_VECTORS)
     dev6 = deviation(curve, 6.0)
     dev8 = deviation(curve, 8.0)
     power8 = float(np.interp(8.0, curve["pout"], curve["power"]))
@@ -56,6 +133,10 @@ def main():
     print(f"dev6_db = {abs(dev6):.3f}")
     print(f"dev8_db = {abs(dev8):.3f}")
     print(f"power_mw = {power8:.2f}")
+    for name, value in stress(curve).items():
+        print(f"{name} = {value:.4f}")
+    for name, value in input_match(env, code, tone).items():
+        print(f"{name} = {value:.4f}")
     if options.code is not None:
         print(f"ss_repeat_db = {abs(curve['ss_repeat_db']):.4f}")
         return

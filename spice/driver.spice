@@ -15,13 +15,13 @@ xrg_n gn gate_n vss sky130_fd_pr__res_high_po w=5.73 l=0.5 m=12
 
 * common-source pair, 100 x 5 um a side: near threshold at 1.7 to 2.7 uA/um it expands at about
 * 50 mV of gate swing and still has the gm for the gain
-xm_p source_p gate_p vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=100 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xm_n source_n gate_n vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=100 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xm_p pair_drain_p gate_p vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=100 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xm_n pair_drain_n gate_n vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=100 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * cascodes of the same size hold the pair's drains at 0.3 to 0.4 V, as in the replica, and take the
 * primary's swing, which would otherwise reach past the 1.95 V rating of the pair at ff_cold
-xk_p dp vcas source_p vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=100 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xk_n dn vcas source_n vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=100 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xk_p dp vcas pair_drain_p vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=100 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xk_n dn vcas pair_drain_n vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=100 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * cascode gate decoupling beside the gates, kept small so vcas settles quickly at power-up
 xcd vcas vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
@@ -31,7 +31,7 @@ cw_gp gp vss 20f
 cw_gn gn vss 20f
 cw_dp dp vss 30f
 cw_dn dn vss 30f
-cw_source_p source_p vss 20f
-cw_source_n source_n vss 20f
+cw_pair_drain_p pair_drain_p vss 20f
+cw_pair_drain_n pair_drain_n vss 20f
 cw_vcas vcas vss 20f
 .ends driver
