@@ -1,8 +1,8 @@
 Design notes
 ============
 
-Each entry records a failure met while building the first cut of erdrive, its cause, and the
-fix. Figures are from ``signoff sim`` runs of the schematic at the typical corner unless the
+Each entry records a failure met while building erdrive and closing it over the corners, its
+cause, and the fix. Figures are from ``signoff sim`` runs of the schematic at the typical corner unless the
 entry names another corner.
 
 Transmit path
@@ -74,6 +74,71 @@ Input attenuator step across corners
    now sits where it sees 50 ohm on each side, the series-arm switch is a quarter of the shunt
    switch's resistance, the gate feeds are 20 kohm, and the shunt units sit 0.5% above the
    series units. The step then reads 6.013 to 6.029 dB on the driver's real input.
+
+Slow corners out of code range
+   The first cut's search ended at code 31, the top of the range, at ss_cold and ss_hot, and at
+   code 12 at ff_cold. An operating point of a driver half with its drain at vdd against a diode
+   replica at the same gate voltage, both at 300 uA, showed the driver 2.98 times denser than the
+   replica at tt, 2.67 at ss_cold, 2.43 at ss_hot and 3.84 at ff_cold, by drain-induced barrier
+   lowering. The DAC current therefore meant a different driver current at every corner. The
+   driver and the replica now both sit under cascodes with their drains at 0.3 to 0.4 V. Ladders
+   of the whole circuit with the cascoded driver fed from a swept bias current found flat gain
+   between +6 dBm and 6.02 dB below it at about 745 uA a half at ff_cold, 790 uA at ss_cold,
+   850 uA at tt and 1070 uA at ss_hot, and the DAC range was centred on those currents. The whole
+   bench then settles on code 15 at ss_cold and 18 at ss_hot (``signoff sim`` of the whole bench
+   at both corners).
+
+Stacked replica out of headroom
+   A replica and its cascode stacked as two diodes sat at 1.58 V at ss_cold with 800 uA, and at
+   1.47 V with a low-threshold cascode, on a 1.62 V supply, which left the DAC no headroom. The
+   replica is now in a low-voltage cascode connection: the DAC feeds the cascode's drain, which
+   is the replica's gate and vb1 (0.61 to 0.78 V), and vcas comes from a branch of its own.
+
+Replica too weak at code 0
+   A replica of one driver half carrying one half's current gave 8.7 mS at 550 uA at ss_hot in an
+   operating point, short of the 10 mS that vb1 needs against the input network. The replica is
+   one and a half driver halves and carries one and a half times the driver current, which gives
+   10.7 mS at code 0 at ss_hot and 14 to 21 mS at code 0 elsewhere.
+
+DAC switches at the vb1 level
+   An nfet switch from a unit into vb1 at 0.78 V passed 2.5 uA of a 36 uA unit at ss_cold,
+   because its gate drive above vb1 was below its threshold with body effect. A pfet switch with
+   its body at vdd passed 34 uA but pushed the unit near the edge of saturation. Switches in the
+   units' sources then lost 15% of the current to their own drop (684 uA from 15 offset units
+   where 808 uA was expected at tt), and the review of the changed plan showed that a source
+   switch takes its unit out of saturation and kicks the shared gate line by about 10 mV on a
+   large code step. The DAC now steers each weight to vb1 or to vss through a pair of pfet
+   switches, so every unit stays in saturation.
+
+Slow bias start-up with the cascodes
+   The vb1 settling bench at ss_hot showed vcas within 1 mV only 200 ns after the supply ramp and
+   vb2 only after 255 ns. vcas was charged by 72 uA through 4.5 kohm into about 5 pF of cascode
+   gates and decoupling, and vb2 by 100 uA into 5.5 pF behind 1 kohm. vcas now takes 140 uA
+   through 2.3 kohm with less decoupling, and vb2 200 uA behind 500 ohm, so the bias is settled
+   127 ns after the ramp at ss_hot and at most 117 ns at the crossed corners.
+
+Top device taking most of the drain swing
+   With 0.85 pF on the top gate, the mid node carried 38% of the drain swing at ff_cold, 41% at
+   tt and 46% at ss_hot in the stack bench at 0.45 V of drive, so the top device took up to 62%.
+   0.42 pF lets the top gate follow more of the drain through its gate-drain capacitance, and the
+   mid node then carries 48%, 50% and 55%.
+
+Transformer primary loss
+   Each quarter-inductance half of the primary had the loss of Q = 15 for that half, so the whole
+   primary, fully coupled, had Q = 30. Each half now carries half the loss of the whole primary
+   at Q = 15, which an AC impedance of the primary confirms (Q = 15.0 at 915 MHz).
+
+Input return loss against resistor spread
+   The input impedance in both states is set by res_high_po and nfet switches. The kit's resistor
+   corners move res_high_po by -14.8% and +14.8%, the head resistance has no temperature
+   coefficient and the body about 0.1% a degree, and the switch resistance rises at slow and hot
+   corners. S-parameters of the whole circuit at the calibrated codes gave a differential input
+   impedance of 87 + j2.6 ohm (ff_cold) to 128.5 + j9.4 ohm (ss_hot) in the 0 dB state, a spread
+   of 1.48, while 20 dB of return loss needs no more than 1.49 around 100 ohm with no reactance.
+   Centring the spread gives at best about 19.1 dB. Doubling the series switches narrowed the
+   0 dB state's spread to 81.7 to 117 ohm, but made the 6.02 dB state more capacitive (122 - j18
+   ohm at ss_hot, 18.6 dB), so the switches were left as they were. With the first cut's trim,
+   these are three attempts, and the rows stay open with the best figures of the sign-off run.
 
 Detector path
 -------------
