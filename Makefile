@@ -7,15 +7,33 @@ DEMO_RUN := $(BUILD)/signoff/erdrive.sim.whole/spec/whole/tt
 # the benches run "python3", which must find the project's packages
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all rtl venv test pytest signoff demo clean
+.PHONY: all rtl venv layout layout-png test pytest signoff demo clean
 
-all: rtl
+all: rtl layout
 
 rtl: $(BUILD)/rtl/cal_fsm_cosim.vvp
 
 $(BUILD)/rtl/cal_fsm_cosim.vvp: $(RTL_SOURCES)
 	mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -o $@ $(RTL_SOURCES)
+
+# drawn blocks: each script places the kit's generators and writes build/layout/BLOCK.gds
+LAYOUT_BLOCKS := driver bias_dac output_stack
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: $(LAYOUT_BLOCKS:%=$(BUILD)/layout/%.gds)
+
+$(BUILD)/layout/%.gds: layout/%.tcl
+	mkdir -p $(dir $@)
+	rm -f $@
+	$(MAGIC) $< > $(BUILD)/layout/$*.log 2>&1 || { tail -20 $(BUILD)/layout/$*.log; exit 1; }
+	test -s $@ || { tail -20 $(BUILD)/layout/$*.log; echo "$@ was not written"; exit 1; }
+
+# pictures of the layouts for the documents, made with KLayout
+layout-png: layout
+	for block in $(LAYOUT_BLOCKS); do \
+		$(PYTHON_EXE) layout/render.py $(BUILD)/layout/$$block.gds doc/$${block}_layout.png --cell $$block || exit 1; \
+	done
 
 # python packages that the benches, plots and tests import
 venv: $(VENV)/installed
@@ -26,13 +44,13 @@ $(VENV)/installed: python/requirements.txt
 	$(VENV)/bin/python -m pip install --quiet -r python/requirements.txt
 	touch $@
 
-test: rtl venv pytest signoff
+test: rtl venv layout pytest signoff
 
 pytest: venv
 	$(VENV)/bin/python -m pytest -q tests
 
 # every configuration runs whole; the pending list follows the verdicts
-signoff: rtl venv
+signoff: rtl venv layout
 	for configuration in $(CONFIGURATIONS); do signoff run $$configuration || exit 1; done
 	cat signoff/pending
 
