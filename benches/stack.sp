@@ -1,5 +1,6 @@
 output stack block bench with the lumped output match
 .include $ROOT/spice/passives.spice
+.include $ROOT/spice/bias_dac.spice
 
 * supplies and bias
 * The match's choke has a supply source of its own, so that its current is the stack's alone.

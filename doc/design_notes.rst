@@ -43,8 +43,9 @@ Negative input resistance near 5 GHz
    The stability bench gave K = -733 at ff_cold for codes 29 to 31 with the attenuator at 0 dB,
    where the input reflection reached 1.011 at 5.25 GHz. The wide driver's gate-drain capacitance
    with the transformer's leakage inductance at its drain gives a negative input resistance
-   there. A 13 ohm res_high_po in series with each driver gate damps it, and the lowest K over
-   every code, both attenuator states and all corners is now 12.4.
+   there. An 8.4 ohm res_high_po in series with each driver gate damps it, and the lowest K over
+   every code, both attenuator states and all corners was 9.6 in the first cut's sign-off run.
+   The cascoded driver raised it to several hundred.
 
 Stack replica ratio
    A narrower stack replica finger gave more idle current than a wider one, because of the
