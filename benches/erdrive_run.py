@@ -11,12 +11,17 @@ sys.path.insert(0, str(ROOT / "python"))
 
 from erdrive_measure import (code_from_levels, dbm_from_peak,  # noqa: E402
                              differential_available_dbm, differential_emf, fundamental,
-                             gain_at_output, read_wrdata, rising_crossing)
+                             gain_at_output, read_wrdata, rising_crossing, settling_time)
 
 CARRIER = 915e6
 LADDER_START = 150e-9
 LADDER_STEP = 100e-9
 LADDER_WINDOW = 60e-9
+BIAS_NODES = ["v(xdut.vb1)", "v(xdut.vb2)"]
+# 0.1 mV of vb1 is about 0.01 dB of gain
+BIAS_TOLERANCE = 0.1e-3
+BIAS_STOP = 1.5e-6
+BIAS_QUIET = 300e-9
 SOURCE_OHM = 50.0
 LOAD_OHM = 50.0
 STANDARD_CELLS = Path("sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
@@ -174,6 +179,27 @@ def forced_code_lines(env, code):
         raise BenchError(f"code {code} is outside 0 to 31")
     lines = "".join(f".param code{bit}_bit={(code >> bit) & 1}\n" for bit in range(5))
     return lines + f".include {env['root']}/benches/erdrive_forced.cir\n"
+
+
+def bias_settling(env, code):
+    """Time after the supply ramp starts at which vb1 and vb2 have settled at a code, with no tone.
+
+    Without a carrier the run takes 1 ns steps, so it costs a few seconds.
+    """
+    body = "vtone_p tone_p 0 0\nvtone_n tone_n 0 0\n" + forced_code_lines(env, code)
+    columns = run_deck(env, f"bias_{code}", body, f".tran 1n {BIAS_STOP:.6g} 0 1n\n", BIAS_NODES,
+                       with_logic=False)
+    try:
+        return max(settling_time(columns["time"], columns[node], BIAS_TOLERANCE, BIAS_QUIET)
+                   for node in BIAS_NODES)
+    except ValueError as error:
+        raise BenchError(f"the bias does not settle within {BIAS_STOP * 1e9:.0f} ns: "
+                         f"{error}") from None
+
+
+def ladder_start(settled):
+    """Start of a ladder whose first window opens once the bias has settled."""
+    return max(LADDER_START, settled - (LADDER_STEP - LADDER_WINDOW))
 
 
 def ladder(env, code, drives_dbm, name, start=LADDER_START):

@@ -3,7 +3,8 @@ import sys
 
 import numpy as np
 
-from erdrive_run import BenchError, environment, gain_at_output, ladder
+from erdrive_run import (BenchError, bias_settling, environment, gain_at_output, ladder,
+                         ladder_start)
 from whole import find_tone, start_up
 
 # drive points relative to the tone, small signal first
@@ -13,13 +14,15 @@ LADDER_DB = [-24.0, -12.0, -6.0, -3.0, 0.0, 1.0, 2.0, 3.0, 4.0]
 def measure(env, code, tone_dbm):
     """The drive ladder at a code, with its small-signal point repeated at the end.
 
-    The first window follows the supply ramp by 170 ns, so the repeat shows whether the
-    bias had settled by then.
+    The first window opens once a bias-only run at the code has settled, and the repeat
+    shows whether the drive points left the bias where it was.
     """
+    settled = bias_settling(env, code)
     drives = [tone_dbm + offset for offset in LADDER_DB + LADDER_DB[:1]]
-    points = ladder(env, code, drives, f"ladder_{code}")
+    points = ladder(env, code, drives, f"ladder_{code}", ladder_start(settled))
     curve = {key: values[:-1] for key, values in points.items()}
     curve["ss_repeat_db"] = float(points["gain"][-1] - points["gain"][0])
+    curve["settled_ns"] = settled * 1e9
     return curve
 
 
@@ -49,8 +52,8 @@ def main():
     power8 = float(np.interp(8.0, curve["pout"], curve["power"]))
     for offset, out, gain, power in zip(LADDER_DB, curve["pout"], curve["gain"], curve["power"]):
         print(f"ladder {offset:+.1f} dB: out {out:.3f} dBm, gain {gain:.3f} dB, {power:.2f} mW")
-    print(f"ladder code {code}: small signal repeated at the end moves the gain by "
-          f"{curve['ss_repeat_db']:+.4f} dB")
+    print(f"ladder code {code}: bias settled {curve['settled_ns']:.0f} ns after the ramp began, "
+          f"small signal repeated at the end moves the gain by {curve['ss_repeat_db']:+.4f} dB")
     print(f"code = {code}")
     print(f"ss_db = {curve['gain'][0]:.3f}")
     print(f"dev6_db = {abs(dev6):.3f}")
@@ -65,7 +68,8 @@ def main():
     for neighbour in neighbours:
         neighbour_curve = measure(env, neighbour, tone)
         neighbour_dev6 = deviation(neighbour_curve, 6.0)
-        print(f"ladder code {neighbour}: small signal repeated at the end moves the gain by "
+        print(f"ladder code {neighbour}: bias settled {neighbour_curve['settled_ns']:.0f} ns after "
+              "the ramp began, small signal repeated at the end moves the gain by "
               f"{neighbour_curve['ss_repeat_db']:+.4f} dB")
         worse.append(abs(dev6) - abs(neighbour_dev6))
         steps.append(abs(neighbour_dev6 - dev6))

@@ -1,19 +1,13 @@
 import argparse
 import sys
 
-from erdrive_run import (CARRIER, LADDER_START, LADDER_STEP, LADDER_WINDOW, LOAD_OHM, SOURCE_OHM,
-                         BenchError, environment, forced_code_lines, ladder, run_deck)
-from erdrive_measure import (compression, dbm_from_peak, differential_available_dbm,
-                             settling_time, write_code_rows)
+from erdrive_run import (CARRIER, LOAD_OHM, SOURCE_OHM, BenchError, bias_settling, environment,
+                         forced_code_lines, ladder, ladder_start, run_deck)
+from erdrive_measure import compression, dbm_from_peak, differential_available_dbm, write_code_rows
 
 # outputs that the drive points give at the estimated small-signal gain, small signal first and last
 PLAN_DBM = [-18.0, -6.0, -3.0, 0.0, 3.0, 5.0, 7.0, 9.0, 11.0, -18.0]
-BIAS_NODES = ["v(xdut.vb1)", "v(xdut.vb2)"]
-# 0.1 mV of vb1 is about 0.01 dB of gain
-BIAS_TOLERANCE = 0.1e-3
 REPEAT_TOLERANCE_DB = 0.02
-BIAS_STOP = 1.5e-6
-BIAS_QUIET = 300e-9
 
 
 def parse_codes(text):
@@ -47,22 +41,6 @@ def estimate(env, code):
     return ac_gain_db(columns["v(rf_out)"][0], 1.0)
 
 
-def bias_settling(env, code):
-    """Time after the supply ramp starts at which vb1 and vb2 have settled at a code, with no tone.
-
-    Without a carrier the run takes 1 ns steps, so it costs a few seconds.
-    """
-    body = "vtone_p tone_p 0 0\nvtone_n tone_n 0 0\n" + forced_code_lines(env, code)
-    columns = run_deck(env, f"bias_{code}", body, f".tran 1n {BIAS_STOP:.6g} 0 1n\n", BIAS_NODES,
-                       with_logic=False)
-    try:
-        return max(settling_time(columns["time"], columns[node], BIAS_TOLERANCE, BIAS_QUIET)
-                   for node in BIAS_NODES)
-    except ValueError as error:
-        raise BenchError(f"the bias does not settle within {BIAS_STOP * 1e9:.0f} ns: "
-                         f"{error}") from None
-
-
 def measure_code(env, code):
     """One code's row, and whether its simulations ran."""
     row = {"code": code}
@@ -70,11 +48,8 @@ def measure_code(env, code):
         row["ss_estimate_db"] = estimate(env, code)
         settled = bias_settling(env, code)
         row["settle_ns"] = settled * 1e9
-        # At low codes the DAC charges vb1 slowly after the supply ramp, so the ladder's
-        # first window waits for the bias.
-        start = max(LADDER_START, settled - (LADDER_STEP - LADDER_WINDOW))
         drives = [level - row["ss_estimate_db"] for level in PLAN_DBM]
-        points = ladder(env, code, drives, f"ladder_{code}", start)
+        points = ladder(env, code, drives, f"ladder_{code}", ladder_start(settled))
     except (BenchError, ValueError) as error:
         row["reason"] = f"simulation failed: {error}"
         return row, False

@@ -35,6 +35,13 @@ def test_deviation_is_signed_against_small_signal_gain():
         gain.deviation(compressing, 9.0)
 
 
+def test_ladder_waits_for_the_bias_only_when_it_settles_late():
+    # the first window is the last 60 ns of a 100 ns step
+    assert erdrive_run.ladder_start(100e-9) == pytest.approx(150e-9)
+    assert erdrive_run.ladder_start(500e-9) == pytest.approx(460e-9)
+    assert erdrive_run.ladder_start(500e-9) + 40e-9 == pytest.approx(500e-9)
+
+
 def write_sparameters(folder, code, state, frequency, s11, s21, s12, s22):
     names = ["frequency"] + [f"{n}_{p}" for n in ("s11", "s12", "s21", "s22") for p in ("re", "im")]
     rows = [[f] + [x for s in (a, c, b, d) for x in (s.real, s.imag)]
