@@ -158,17 +158,25 @@ One tone correction
    The whole and gain benches corrected the tone once, and left the flatness unmeasured when
    the calibrated output still missed +6 dBm by more than 0.5 dB. A working loop could then
    read as a failure, and a run that missed by less took its flatness at another level than
-   +6 dBm (+6.45 dBm at the typical corner). Both benches now correct the tone and calibrate again
-   until the calibrated output lies within 0.2 dB of +6 dBm, at most three calibrations, print
-   the number as ``calibrations``, and fail when the output does not land. At the typical corner
-   the first calibration chose code 18 at +6.45 dBm, the corrected tone moved the choice to code
-   19 at +6.23 dBm, and the third calibration gave +6.005 dBm at code 19.
+   +6 dBm (+6.45 dBm at the typical corner). Both benches now correct the tone and calibrate
+   again until the calibrated output lies within 0.2 dB of +6 dBm, at most three calibrations,
+   print the number as ``calibrations``, and fail when the output does not land. At the
+   typical corner the first calibration chose code 18 at +6.45 dBm, the corrected tone moved
+   the choice to code 19 at +6.23 dBm, and the third calibration gave +6.005 dBm at code 19.
+   The gain bench also took three calibrations at tt and at ss_hot. The whole bench's CPU time
+   at tt rose from 341 s to 16 minutes. The gain bench, which also runs the bias-only
+   transients and the repeated point of the next entry, rose from 15 to 23 minutes.
 
 Small-signal window during the bias start-up
-   The gain ladder's small-signal point is its first window, 170 to 230 ns after the supply
+   The gain ladder's small-signal point was its first window, 170 to 230 ns after the supply
    ramp, while vb1 and vb2 may still be settling. The gain bench now repeats the point at the
    end of each ladder and prints the largest difference as ``ss_repeat_db``, which the row
-   gain_ladder_settled holds to 0.02 dB.
+   gain_ladder_settled holds to 0.02 dB. The repeat read 0.011 dB at tt and 0.026 dB at ss_hot,
+   where the small-signal gain came out 0.024 dB low, because a bias-only run showed vb1 and
+   vb2 within 0.1 mV of their final values only 248 ns (tt) and 327 ns (ss_hot) after the ramp
+   began. Each gain ladder now runs that bias-only transient at its code first, and opens its
+   first window once both have settled. The repeat then reads 0.0006 dB at tt and 0.0022 dB
+   at ss_hot, and the chosen codes' small-signal gains are 17.82 and 13.48 dB.
 
 Parallel runs of one bench
    A second ``signoff sim`` of the sweep bench at another corner was refused because the first
