@@ -28,7 +28,7 @@ demo: rtl
 	python3 benches/plot_calibration.py $(DEMO_RUN) doc/calibration.png
 
 # The sweep is not part of make test. Each corner runs one simulation at a time, for about
-# 95 CPU minutes. The CSV and plot are written even when a code fails, and the target then fails.
+# 105 CPU minutes. The CSV and plot are written even when a code fails, and the target then fails.
 SWEEP_CORNERS := tt ss_cold ss_hot ff_cold
 SWEEP_CODES := 0-31
 SWEEP_FOLDER := $(BUILD)/signoff/erdrive.sim.sweep

@@ -3,7 +3,8 @@ Design notes
 
 Each entry records a failure met while building the first cut of erdrive, its cause, and the
 fix. Figures are from ``signoff sim`` runs of the schematic at the typical corner unless the
-entry names another corner.
+entry names another corner. The last section describes the 32-code compression sweep and its
+first-cut results.
 
 Transmit path
 -------------
@@ -205,3 +206,99 @@ Bias disturbed by the large drive
    small signal does not restore the bias that the large drive points displaced. The sweep
    prints the difference for every code and adds a remark to every code where it exceeds
    0.02 dB.
+
+
+Compression sweep
+-----------------
+
+``make sweep`` runs the bench sweep of signoff/erdrive.toml at each corner through one
+``signoff sim``, so the device models, supplies and temperature are those of the sign-off
+corners. No row reads the bench, so ``signoff run`` leaves it out. For each code from 0 to 31
+the bench forces the code through kit buffers and makes three runs. An AC analysis at 915 MHz
+estimates the small-signal gain. A bias-only transient gives the time at which vb1 and vb2
+have settled to 0.1 mV. A transient ladder of ten drive points, 100 ns each and measured over
+the last 60 ns of each, then starts late enough for its first window to follow the settled
+bias. The drive points are placed to give -18, -6, -3, 0, 3, 5, 7, 9 and 11 dBm of output at
+the estimated gain, so the ladder reaches +8 dBm at codes of low gain too, and the -18 dBm
+point is repeated at the end. The figures are written to doc/sweep.csv, one row for each
+corner and code, and plotted in doc/sweep.png.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Column
+     - Meaning
+   * - ss_db
+     - small-signal gain, from the first drive point (dB)
+   * - dev6_db, dev8_db
+     - gain at +6 and +8 dBm of output less ss_db, signed, interpolated against output power
+   * - step6_db
+     - dev6_db of the next code less dev6_db of this code
+   * - flat6_db
+     - gain at +6 dBm of output less the gain at 6.02 dB less drive, which is what the
+       calibration compares. The search keeps a trial bit where it is positive.
+   * - ss_repeat_db
+     - small-signal gain at the end of the ladder less that at its start
+   * - ss_estimate_db, settle_ns, top_dbm
+     - the AC estimate, the bias settling time after the start of the supply ramp, and the
+       highest output of the ladder
+   * - reason
+     - why a figure is missing, or a remark where ss_repeat_db exceeds 0.02 dB
+   * - run
+     - the command, the commit and the run folder that made the row
+
+A code whose runs fail, or whose ladder does not reach +8 dBm, keeps its row with the figures
+that it has and the reason. ``make sweep`` then still writes both files, and fails afterwards.
+The corners default to all four, and ``make sweep SWEEP_CORNERS="ss_cold ss_hot"`` runs a
+subset. Each code takes about 3.3 minutes of CPU time.
+
+First-cut results
+~~~~~~~~~~~~~~~~~
+
+The committed doc/sweep.csv and doc/sweep.png cover ss_cold and ss_hot only. They were made by
+``make sweep SWEEP_CORNERS="ss_cold ss_hot"`` at commit fd00a7b, which ran
+``signoff sim signoff/erdrive.toml sweep --corner ss_cold,ss_hot -j 4 -D sweep_codes=0-31`` on
+the schematic into build/signoff/erdrive.sim.sweep/spec/sweep/ss_cold and ss_hot. The run took
+210 minutes of CPU time for the 64 codes, and 112 minutes of wall time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - ss_cold
+     - ss_hot
+   * - flat6_db at code 0, at code 31 (dB)
+     - +2.57, +0.36
+     - +3.63, +0.14
+   * - change of flat6_db from code 30 to 31 (dB)
+     - -0.019
+     - -0.030
+   * - ss_db at code 0, at code 31 (dB)
+     - 8.88, 16.96
+     - 1.19, 13.48
+   * - dev6_db, dev8_db at code 31 (dB)
+     - +0.59, +0.61
+     - +0.29, +0.05
+   * - step6_db from code 30 to 31 (dB)
+     - -0.028
+     - -0.043
+   * - codes whose step6_db exceeds 0.08 dB in size
+     - 0 to 11
+     - 0 to 20
+   * - codes with ss_repeat_db above 0.02 dB
+     - 0 to 5
+     - 0 to 12
+
+At both slow corners the flatness that the calibration compares stays positive at every code
+and falls steadily with code, so every trial keeps its bit and the search ends at code 31, as
+the whole bench found. The flatness crossing lies above the code range at both corners. A
+straight extrapolation of the last step puts it about 5 codes above code 31 at ss_hot and at
+least 19 codes above it at ss_cold, where the steps are still shrinking, so the DAC range must
+reach well beyond today's top code at ss_cold. At code 31 the +6 dBm deviation of ss_cold,
++0.59 dB, exceeds the specification's 0.5 dB, while ss_hot is within it. Near the top of the
+range the code steps are 0.028 and 0.043 dB, inside the 0.08 dB budget. The steps grow toward
+low codes, where the binary DAC's step is large against its current. At the low codes the
+driver sits below threshold, and the small-signal gain does not recover within 100 ns after
+the large drive points, so those rows carry a remark.
