@@ -206,7 +206,7 @@ def ladder_start(settled):
     return max(LADDER_START, settled - (LADDER_STEP - LADDER_WINDOW))
 
 
-def ladder(env, code, drives_dbm, name, start=LADDER_START, extra_vectors=()):
+def ladder(env, code, drives_dbm, name, start=LADDER_START, extra_vectors=(), attenuate_at=1.0):
     """Input, output, gain and supply power at each drive point of one transient at a forced code.
 
     The first drive point lasts from the supply ramp to start plus one step, each later one a
@@ -214,7 +214,8 @@ def ladder(env, code, drives_dbm, name, start=LADDER_START, extra_vectors=()):
     """
     steps = [(start + index * LADDER_STEP, emf_for_dbm(drive))
              for index, drive in enumerate(drives_dbm)]
-    body = tone_lines([(0.0, steps[0][1])] + steps[1:]) + forced_code_lines(env, code)
+    body = (tone_lines([(0.0, steps[0][1])] + steps[1:])
+            + forced_code_lines(env, code, attenuate_at))
     stop = start + len(steps) * LADDER_STEP
     columns = run_deck(env, name, body, transient(stop),
                        ["v(rf_out)", "v(tone_p)", "i(vvdd)", "i(vvpa)", *extra_vectors],

@@ -3,14 +3,16 @@ import sys
 
 import numpy as np
 
-from erdrive_run import (CARRIER, BenchError, bias_settling, emf_for_dbm, environment,
-                         forced_code_lines, gain_at_output, ladder, ladder_start, run_deck,
-                         tone_lines, transient)
+from erdrive_run import (CARRIER, LADDER_STEP, BenchError, bias_settling, environment,
+                         gain_at_output, ladder, ladder_start)
 from erdrive_measure import fundamental, peak_across, return_loss_db, swing_share
 from whole import find_tone, start_up
 
 # drive points relative to the tone, small signal first
 LADDER_DB = [-24.0, -12.0, -6.0, -3.0, 0.0, 1.0, 2.0, 3.0, 4.0]
+TONE_POINT = LADDER_DB.index(0.0)
+# a neighbouring code needs only its small signal and the drive around +6 dBm
+NEIGHBOUR_DB = [-24.0, -1.0, 0.0, 1.0]
 
 # device terminals for the voltage stress at the ladder's top drive
 DRIVER_SIDES = [("dp", "pair_drain_p", "gate_p"), ("dn", "pair_drain_n", "gate_n")]
@@ -20,25 +22,31 @@ STRESS_VECTORS = ["v(xdut.dp)", "v(xdut.dn)", "v(xdut.vcas)", "v(xdut.drain)",
                   "v(xdut.xstack.mid)", "v(xdut.xstack.g1)", "v(xdut.xstack.g2)",
                   "l.xdut.xmatch.xchoke.lcoil#branch"]
 
-# input match at the tone: 0 dB state, then the 6.02 dB state from INPUT_SWITCH
-INPUT_SWITCH = 300e-9
-INPUT_STOP = 500e-9
-INPUT_WINDOW = 60e-9
+# input match at the tone, with the attenuator switched to 6.02 dB for the ladder's last two
+# steps and measured over the second, long after the switches have settled
+INPUT_VECTORS = ["v(tone_n)", "v(rf_inp)", "v(rf_inn)", "v(xdut.ap)", "v(xdut.an)"]
 SOURCE_OHM = 100.0
 
 
-def measure(env, code, tone_dbm, extra_vectors=()):
+def measure(env, code, tone_dbm, offsets_db=LADDER_DB, extra_vectors=(), input_states=False):
     """The drive ladder at a code, with its small-signal point repeated at the end.
 
     The first window opens once a bias-only run at the code has settled, and the repeat
-    shows whether the drive points left the bias where it was.
+    shows whether the drive points left the bias where it was. With input_states, two more
+    steps at the tone follow with the input attenuator at 6.02 dB.
     """
     settled = bias_settling(env, code)
-    drives = [tone_dbm + offset for offset in LADDER_DB + LADDER_DB[:1]]
-    points = ladder(env, code, drives, f"ladder_{code}", ladder_start(settled),
-                    extra_vectors=extra_vectors)
-    curve = {key: points[key][:-1] for key in ("pin", "pout", "gain", "power")}
-    curve["ss_repeat_db"] = float(points["gain"][-1] - points["gain"][0])
+    drives = [tone_dbm + offset for offset in list(offsets_db) + [offsets_db[0]]]
+    start = ladder_start(settled)
+    attenuate_at = 1.0
+    if input_states:
+        attenuate_at = start + len(drives) * LADDER_STEP
+        drives += [tone_dbm, tone_dbm]
+    points = ladder(env, code, drives, f"ladder_{code}", start, extra_vectors=extra_vectors,
+                    attenuate_at=attenuate_at)
+    count = len(offsets_db)
+    curve = {key: points[key][:count] for key in ("pin", "pout", "gain", "power")}
+    curve["ss_repeat_db"] = float(points["gain"][count] - points["gain"][0])
     curve["settled_ns"] = settled * 1e9
     curve["columns"] = points["columns"]
     curve["windows"] = points["windows"]
@@ -79,21 +87,16 @@ def stress(curve):
     return result
 
 
-def input_match(env, code, tone_dbm):
-    """Input step and return loss at rf_inp, at the tone and a forced code, in both states."""
-    body = tone_lines([(0.0, emf_for_dbm(tone_dbm))])
-    body += forced_code_lines(env, code, attenuate_at=INPUT_SWITCH)
-    vectors = ["v(tone_p)", "v(tone_n)", "v(rf_inp)", "v(rf_inn)", "v(xdut.ap)", "v(xdut.an)"]
-    columns = run_deck(env, f"input_{code}", body, transient(INPUT_STOP), vectors,
-                       with_logic=False)
+def input_match(curve):
+    """Input step at the driver's input and return loss at rf_inp, at the tone, in both states."""
+    columns = curve["columns"]
     time = columns["time"]
-    cycles = int(np.floor(INPUT_WINDOW * CARRIER))
     states = []
-    for end in (INPUT_SWITCH, INPUT_STOP):
-        start = end - cycles / CARRIER
+    for begin, end in (curve["windows"][TONE_POINT], curve["windows"][-1]):
+        cycles = int(np.floor((end - begin) * CARRIER))
 
         def phasor(positive, negative):
-            return fundamental(time, columns[positive] - columns[negative], CARRIER, start, cycles)
+            return fundamental(time, columns[positive] - columns[negative], CARRIER, begin, cycles)
 
         source = phasor("v(tone_p)", "v(tone_n)")
         pin = phasor("v(rf_inp)", "v(rf_inn)")
@@ -124,7 +127,7 @@ def main():
         code = options.code
         tone = options.tone_dbm if options.tone_dbm is not None else find_tone(env)
 
-    curve = measure(env, code, tone, STRESS_VECTORS)
+    curve = measure(env, code, tone, LADDER_DB, STRESS_VECTORS + INPUT_VECTORS, input_states=True)
     dev6 = deviation(curve, 6.0)
     dev8 = deviation(curve, 8.0)
     power8 = float(np.interp(8.0, curve["pout"], curve["power"]))
@@ -139,7 +142,7 @@ def main():
     print(f"power_mw = {power8:.2f}")
     for name, value in stress(curve).items():
         print(f"{name} = {value:.4f}")
-    for name, value in input_match(env, code, tone).items():
+    for name, value in input_match(curve).items():
         print(f"{name} = {value:.4f}")
     if options.code is not None:
         print(f"ss_repeat_db = {abs(curve['ss_repeat_db']):.4f}")
@@ -148,7 +151,7 @@ def main():
     neighbours = [n for n in (code - 1, code + 1) if 0 <= n <= 31]
     worse, steps, repeats = [], [], [abs(curve["ss_repeat_db"])]
     for neighbour in neighbours:
-        neighbour_curve = measure(env, neighbour, tone)
+        neighbour_curve = measure(env, neighbour, tone, NEIGHBOUR_DB)
         neighbour_dev6 = deviation(neighbour_curve, 6.0)
         print(f"ladder code {neighbour}: bias settled {neighbour_curve['settled_ns']:.0f} ns after "
               "the ramp began, small signal repeated at the end moves the gain by "
