@@ -3,44 +3,68 @@
 * enable
 xinv_en det_en vss vss vdd vdd det_off sky130_fd_sc_hd__inv_1
 * with det_en low the pin current is blocked and the bias line is grounded, so no branch conducts
-xen cascode_bias det_off ib_det vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ a pfet, because the pin sits 1.1 V up; drops under 20 mV
+xen bias det_off ib_det vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ a pfet, because the pin sits 0.5 V up; drops under 20 mV
 xoff bias det_off vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ only clamps the idle bias line
 
-* cascode bias, 0.45 V above the detector bias
-xrcas cascode_bias bias vss sky130_fd_pr__res_high_po w=0.35 l=44 $ 45 kohm at 10 uA
-xccas cascode_bias vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 100 fF holds the cascode gate against its drain swing
-
 * bias diode
-xdio bias bias vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 2.5 times the detector width puts the detector in weak inversion
+xdio bias bias vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 2.5 times the detector width, so the detector idles at 4 uA in weak inversion
+
+* cascode bias
+* The cascode gate is fed from its own divider. Tied to the bias diode through a resistor, it
+* carried the cascode source's step back onto the detector gate, which recovered over 10 ns.
+xcen cascode_top det_off vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drops under 10 mV at 50 uA
+xrct cascode_top cascode_bias vss sky130_fd_pr__res_high_po w=0.35 l=15 $ 16 kohm
+xrcb cascode_bias vss vss sky130_fd_pr__res_high_po w=0.35 l=21 $ 22 kohm, 0.58 of vdd keeps the detector 0.2 V out of triode at ss_cold
+xccas cascode_bias vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ 250 fF, 2.3 ns with the divider, so start-up and drain kicks recover fast
 
 * detector gate bias and coupling
-xrb bias gate vss sky130_fd_pr__res_high_po w=0.35 l=10 $ 10 kohm, a 4 ns high-pass with the coupling cap, loads det_in by under 1 dB
-xcc det_in gate sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ 400 fF is 20 times the detector gate capacitance
+xrb bias gate vss sky130_fd_pr__res_high_po w=0.35 l=9 $ 10 kohm, 3.4 ns with the coupling cap and the diode
+xcc det_in gate sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ 250 fF, 15 times the detector gate
 
 * detector
 * weak inversion makes the mean current grow faster than the square of the amplitude, which
 * gives more slope for the same drop across the load
-xdet detector_drain gate vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ a few uA idle at 2.5 times less than the diode's density
+xdet detector_drain gate vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ small, so the tap sees a light load
 
 * the cascode keeps the drain swing off the detector gate, where it would charge the
 * coupling cap through the overlap capacitance and settle only with the gate bias time constant
 xcas drain cascode_bias detector_drain vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ same width as the detector
 
-* first pole
-xrl vdd drain vss sky130_fd_pr__res_high_po w=0.35 l=50 $ 50 kohm sets 66 mV/dB at tt and 49 mV/dB at ss_hot
-xc1 drain vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ 35 fF plus the node's own 40 fF, a 4 ns pole
+* cascode source pole
+xcsrc detector_drain vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 200 fF against the cascode's 4 to 12 kohm
+
+* load
+xrl vdd drain vss sky130_fd_pr__res_high_po w=0.35 l=60 $ 61 kohm sets 79 mV/dB at tt and 55 mV/dB at ss_hot
 
 * second pole
-xr2 drain filtered vss sky130_fd_pr__res_high_po w=0.35 l=98 $ 100 kohm, twice the first pole's load
-xc2 filtered vss sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6 $ 15 fF with the follower gate, a 2.5 ns pole
+* xc1 returns to a copy of the follower output rather than to ground. It filters the carrier
+* like a grounded cap but is bootstrapped at the envelope rate, so the two poles settle like
+* one. Its own small follower keeps the hold kicks on the output follower out of the filter.
+xr2 drain filtered vss sky130_fd_pr__res_high_po w=0.35 l=40 $ 41 kohm
+xc1 drain bootstrap sky130_fd_pr__cap_mim_m3_1 w=6.8 l=6.8 $ 100 fF
+xboot vdd filtered bootstrap vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 20 uA, a small gate on the filtered node
+xrboot bootstrap bootstrap_low vss sky130_fd_pr__res_high_po w=0.35 l=20 $ 21 kohm
+xswboot bootstrap_low det_en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 300 ohm against 21 kohm
 
 * output follower
-xfol vdd filtered v_det vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ about 1.5 mS at 100 uA drives the hold caps
+* low threshold for headroom, the reading sits 0.3 V above vss at ss_cold
+xfol vdd filtered follower vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ about 5 mS at 500 uA
 * a resistor load, because a mirrored sink would carry the v_det swing back onto the bias
-xrs v_det follower_low vss sky130_fd_pr__res_high_po w=1.41 l=25 $ 6 kohm, 100 uA at the reading level
-xsw follower_low det_en vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 50 ohm against 6 kohm
+xrs follower follower_low vss sky130_fd_pr__res_high_po w=4.23 l=10 $ 870 ohm, 500 uA at the reading level covers a hold's kick both ways
+xsw follower_low det_en vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 25 ohm against 870 ohm
 
+* output pole
+* a hold connecting at the previous reading shares charge with xco first, so the follower
+* restores the difference through xro within its linear range
+xro follower v_det vss sky130_fd_pr__res_high_po w=5.73 l=4.6 $ 330 ohm
+xco v_det vss sky130_fd_pr__cap_mim_m3_1 w=27 l=27 $ 1.5 pF, 2 ns with xro and one hold
+
+cw_cascode_top cascode_top vss 2f $ wire load estimate
+cw_detector_drain detector_drain vss 5f $ wire load estimate
 cw_drain drain vss 5f $ wire load estimate
 cw_filtered filtered vss 5f $ wire load estimate
+cw_bootstrap bootstrap vss 5f $ wire load estimate
+cw_bootstrap_low bootstrap_low vss 2f $ wire load estimate
+cw_follower follower vss 10f $ wire load estimate
 cw_v_det v_det vss 20f $ wire load estimate
 .ends envelope_det
