@@ -11,7 +11,7 @@ comparator block bench: offset, decision delay and the kickback margin at the co
 
 * supplies and bias
 vdd vdd 0 {vdd}
-iref vdd iref 10u
+iiref vdd iref 10u
 xdac iref vdd 0 0 0 0 vb1 ib_stack ib_det vdd 0 bias_dac
 * stands in for the stack replica on the unused mirror output
 rstack ib_stack 0 5k

@@ -15,7 +15,7 @@ detector path trial: gain error at which the comparator flips, driven by the out
 * supplies and bias, code 16
 vdd vdd 0 {vdd}
 vvpa vpa 0 {vpa}
-iref vdd iref 10u
+iiref vdd iref 10u
 xdac iref vdd 0 0 0 0 vb1 ib_stack ib_det vdd 0 bias_dac
 
 * output stack and match into 50 ohm, driven at its gate through 25 ohm like the stack bench
@@ -75,7 +75,6 @@ let e_first = 0
 let held_first = 0
 let x_first = 0
 let direction = 0
-let e_next = 0
 let x_next = 0
 let unresolved = 0
 let x_low = 0
@@ -95,7 +94,7 @@ let guess_b = target_b/abs(v(rf_out))
 destroy all
 
 * drive levels: the A guess, then the B guess 0.3 dB and 0.9 dB up for the stack's compression
-* each step settles 5 ns and is measured over eight periods
+* each step settles 4 ns and is measured over eight periods
 let level_b1 = guess_b*10^(0.3/20)
 let level_b2 = guess_b*10^(0.9/20)
 alterparam level1 = $&guess_a

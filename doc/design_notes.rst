@@ -78,6 +78,9 @@ Input attenuator step across corners
 Detector path
 -------------
 
+Figures of intermediate versions of a block come from the named bench deck run on that version
+with the corner's models, as signoff sim runs it.
+
 Tap step spoiled by poly capacitance
    The tap attenuator read 6.139 dB at the carrier because the capacitance of the wide poly
    units spoiled the 2:1 ratio. A 55 fF MIM capacitor across the series arm makes the divider
@@ -106,6 +109,110 @@ Comparator too slow at ss_cold
    the latch pin at 0.5 mV. The comparator bench had hidden the failure because a StrongARM that
    does not resolve leaves cmp at its last state, so each search step now also checks that the
    two outputs have split.
+
+Detector too slow after a step
+   The first cut's detector took 44.8 ns to settle to 0.1% at tt and did not settle within the
+   bench's window at ss_cold and ss_hot (detector_slope bench, sign-off run of 2026-12-19).
+   Three slow paths added up. The second pole's 100 kohm and 30 fF also loaded the first pole,
+   which left a 6 ns tail at tt. The cascode gate, fed from the bias diode through 45 kohm,
+   picked up the cascode source's step through its gate capacitance and passed it to the
+   detector gate, 0.25 mV that took 8 ns to recover at ss_hot (envelope_det alone with an ideal
+   current step). The coupling cap recharged through 10 kohm and the diode in about 5 ns after the
+   detector's own gate charge changed with the amplitude, 1.2 mV at tt. The cascode gate now has
+   its own divider of vdd with a 250 fF cap, the coupling cap is 250 fF, and the first pole has no
+   grounded cap of its own. Settling is 21.9 to 31.7 ns over the corners, worst at ss_hot after
+   the step down.
+
+Carrier ripple of a faster filter
+   Speeding the poles up raised the carrier ripple at a hold to 1.78 mV at ff_cold (detector_slope
+   bench, three plain poles), against 0.5 mV, because ff_cold has twice the slope of ss_hot and
+   the least filtering. A grounded RC between the load and the follower brought it to 0.50 mV but
+   took the settling at ss_hot to 42.6 ns. The first-pole cap now returns to a small follower's
+   output, which filters the carrier like a grounded cap and is bootstrapped at the envelope
+   rate. The ripple is then 0.23 mV at ff_cold with the settling above.
+
+Hold acquisition
+   The first cut's follower sank current only through its 6 kohm load, so a hold connecting
+   270 mV above the reading cut the follower off and discharged through the resistor with a
+   6 ns time constant. Neither hold was acquired within 20 ns except at ff_cold, and the recovery
+   kicked the filter. A low-threshold follower at 500 uA now drives a 1.5 pF output cap through
+   330 ohm, so a connecting hold first shares charge with that cap and the follower restores the
+   rest within its linear range. Acquisition is 8.7 to 15.3 ns over the corners.
+
+Detector block bench out of step with the logic
+   The first cut's block bench enabled the detector 70 ns before its only step, which was
+   upward, and tracked hold_a while hold_b acquired. The logic enables the detector 100 ns before
+   the first reading, whose step is downward, and never tracks both holds at once. The bench now
+   follows the logic and measures both steps. Its first version connected the holds during the
+   step down, which read as 47 ns of settling at every corner.
+
+Holds pulling on each other through the comparator
+   With the comparator in reset its tail floated near 1.2 V, where the input pair conducts a
+   little. When hold_b acquired a 245 mV step, hold_a moved by 0.6 mV, and both holds drooped by up
+   to 0.33 mV a cycle (detector_slope bench, tt and ss_hot, 40 um2 input pair). A 1 pF cap on the
+   tail cut the pull to 0.2 mV but let the tail drift, and the droop rose to 0.46 mV. The tail is
+   now grounded in reset, which turns the pair off. Droop is then under 0.002 mV and the pedestal
+   difference 0.008 to 0.30 mV over the corners.
+
+Comparator offset
+   In the first run of the detector bench with the stack as source, the comparator's trip point
+   spread by 2.4 mV at tt and 2.95 mV at ss_hot over 30 seeds, and at ss_hot, with 55 mV/dB of
+   slope, mean plus 3 sigma of the gain error reached 0.21 dB. Disabling the mismatch of one group
+   of devices at a time showed the 16 um2 input pair as the main term. A 40 um2 pair gave 1.15 mV
+   over 8 seeds in the comparator bench at tt. Grounding the tail then shortened the pair's
+   integration before the latch fired, and the 0.3 um2 latch devices raised the spread to 1.8 mV.
+   A weaker tail (4 um) and 1.2 um2 latch devices bring it to 1.41 mV over 8 seeds, and to 1.25
+   mV at tt and 1.52 mV at ss_hot over the detector bench's 30 seeds.
+
+Comparator delay chain dominating simulation time
+   The ten delay cells in the latch input were 80 of the detector bench's 198 transistors. An RC
+   of 30 kohm and 200 fF with two inverters gives the same protection, 2.94 ns from sample_b open
+   to evaluation at ff_cold, and cut the CPU time of a detector trial by 35% (8.7 s against 13.2
+   s for the level transient and one trial at tt).
+
+Detector bench source
+   The first cut's detector bench drove the tap from a pure sine, so both readings had the same
+   harmonic content, whereas the real output carries a second harmonic of about -36 dBc at +6 dBm
+   and -45 dBc at 0 dBm. Its two levels, 0.631 and 0.316, were also 6.007 dB apart, which added
+   0.014 dB to every sample. The bench now drives the output stack and match at the gate through
+   25 ohm and measures the output of each trial, so the gain error is exact. The stack alone gives
+   -36.3 dBc at +5.8 dBm and -43.9 dBc at +0.2 dBm, against -37.0 and -44.6 dBc from a transient
+   of the whole circuit with code 18 forced at tt, at the same phase within 5 degrees. Against a
+   pure sine at the same fundamentals, the harmonics move the flip by +0.012 dB at tt, +0.015 at
+   ss_hot, +0.020 at ss_cold and +0.009 at ff_cold.
+
+Detector bench time and accuracy
+   The first cut's detector bench took 78 s a sample. The gain error measured at rf_out depends
+   on the time step: against 20 ps and a relative tolerance of 1e-4, 40 ps moved the flip by
+   0.003 dB, 60 ps by 0.016 dB and 80 ps by 0.06 dB, so the trials keep 40 ps. The CPU went instead
+   into shorter trials (125 ns, with cycles A, B and C from the operating point), a level transient
+   of 39 ns, the RC latch delay, and a search that places each trial from the held difference.
+   A fixed-stride search needed six trials for 7 of 30 seeds at tt and ran out of trials on one
+   seed at ss_hot, whose flip lay at +0.19 dB. Most seeds now need four trials.
+
+Mean gain error at the slow corners
+   The first cut's 30 seeds gave a mean gain error of -0.10 dB at ss_hot and -0.12 dB at
+   ss_cold. The nominal trial at ss_hot flipped at -0.09 dB. With cycles A and B lengthened from
+   50 to 100 ns the same trial flipped at +0.05 dB, while the present comparator in place of the
+   first cut's moved it only to -0.11 dB. The shift therefore came from the detector and holds not
+   settling within a cycle at the slow corners. At the end of cycle A the reading was still
+   falling, and hold_b, acquiring from its start-up level, pulled hold_a down through the floating
+   comparator tail. The remaining +0.05 dB is the 0.014 dB of the bench's level ratio and the
+   tap step of 6.048 dB. With the present detector and comparator the means over 30 seeds lie
+   between +0.019 dB (ff_cold) and +0.046 dB (ss_cold), mostly tap step and harmonics.
+
+CPU time of the detector path benches
+   The one-thread CPU time of each bench at tt, from signoff sim runs of the schematic made on
+   2026-12-20 while the machine was shared with other runs, is below. The detector bench's
+   30 seeds at tt took 786 s in all, and 752 to 836 s at the other corners.
+
+   ============== ============================================================ ==============
+   Bench          What it simulates                                            CPU time
+   ============== ============================================================ ==============
+   detector       an AC point, a 39 ns level transient and four 125 ns trials  26 s a sample
+   detector_slope one 516 ns transient                                         53 s
+   comparator     a 50 ns level transient and nine transients of 300 to 380 ns 52 s
+   ============== ============================================================ ==============
 
 Logic and benches
 -----------------

@@ -114,8 +114,13 @@ Summed detector-path error
 --------------------------
 
 The plan allots 0.20 dB at 3 sigma to the detector path out of the 0.5 dB flatness limit at
-+6 dBm. The detector bench measures the whole path at once, so its mismatch statistic is the
-sum of the terms below, and the block benches give the terms one by one at typical.
++6 dBm. The detector bench measures the whole path at once. It drives the output stack and its
+match, so the direct and attenuated readings carry the output's own harmonics, and it measures
+the gain error of each trial at rf_out. Its mismatch statistic is therefore the sum of the
+terms below, which the block benches give one by one. The figures are from signoff sim runs of
+the schematic made on 2026-12-20, at typical with the worst corner in parentheses. The harmonic
+term is the difference between the detector bench's nominal flip with the stack as source and
+with a pure sine of the same fundamentals.
 
 .. list-table::
    :header-rows: 1
@@ -126,41 +131,51 @@ sum of the terms below, and the block benches give the terms one by one at typic
      - In dB at the slope
      - Budget
    * - detector slope at the +6 dBm tap level (detector_slope)
-     - 66.3 mV/dB (49.1 at ss_hot)
+     - 78.5 mV/dB (54.8 at ss_hot)
      -
      - at least 40 mV/dB
    * - comparator offset, nominal (comparator)
-     - 0.03 mV (0.34 at ff_cold)
-     - 0.0005 dB
-     - sigma 1.5 mV
-   * - hold pedestal difference (detector_slope)
-     - -0.23 mV (-0.60 at ff_cold)
+     - 0.28 mV (0.34 at ff_cold)
      - 0.004 dB
+     - sigma 1.5 mV
+   * - comparator trip point, sigma of 30 seeds (detector)
+     - 1.25 mV (1.52 at ss_hot)
+     - 0.016 dB (0.028)
+     - 1.5 mV
+   * - hold pedestal difference (detector_slope)
+     - 0.08 mV (0.30 at ff_cold)
+     - 0.001 dB (0.003)
      - 0.5 mV
    * - hold droop, a and b (detector_slope)
-     - -0.26 and -0.09 mV
-     - 0.004 dB
+     - under 0.002 mV
+     - 0.000 dB
      - 0.5 mV
    * - carrier and second-harmonic ripple at a hold (detector_slope)
-     - 0.116 and 0.032 mV
-     - 0.002 dB
+     - 0.058 and 0.038 mV (0.23 mV carrier at ff_cold)
+     - 0.001 dB (0.002)
      - 0.5 mV
    * - tap step error (detector_slope)
-     - +0.013 dB (+0.028 at ss_hot)
-     - 0.013 dB
+     - +0.013 dB (+0.027 at ss_hot)
+     - 0.013 dB (0.027)
      - 0.03 dB
+   * - harmonic content of the two readings (detector, stack against pure sine)
+     - +0.012 dB (+0.020 at ss_cold)
+     - 0.012 dB (0.020)
+     - 0.05 dB
    * - whole path with 30-seed mismatch, mean - 3 sigma and mean + 3 sigma (detector)
-     - -0.097 and +0.117 dB
-     - 0.117 dB
+     - -0.023 and +0.080 dB
+     - 0.080 dB
      - 0.20 dB at 3 sigma
    * - the same at ss_cold, ss_hot and ff_cold (detector)
-     - -0.231 to -0.003, -0.250 to +0.041, -0.075 to +0.099 dB
-     - 0.250 dB
+     - -0.007 to +0.099, -0.046 to +0.134, -0.022 to +0.060 dB
+     - 0.134 dB
      - 0.20 dB at 3 sigma
 
-The worst corner, ss_hot, spends 0.25 dB of the 0.3 dB limit of the cal_error row and more than
-the 0.20 dB that the plan allots, mostly through a mean shift of -0.10 dB. The comparator's
-offset sigma was not measured on its own, because the 30-seed detector run already holds it.
+The worst corner, ss_hot, spends 0.134 dB of the 0.20 dB that the plan allots. Its mean of
++0.044 dB is mostly the tap step and the harmonic term, and its sigma of 0.030 dB is mostly the
+comparator's trip point at the corner's lower slope. The means at every corner are positive,
+because the attenuated tap reads a little low and the direct output carries more second
+harmonic.
 
 
 Second review of the plan

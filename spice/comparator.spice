@@ -3,7 +3,7 @@
 * latch delay
 * latch rises on the clock edge at which sample_b opens. The RC holds the StrongARM off until
 * hold_b is fully isolated, because its kickback into a half-open hold cap reads as several mV
-* of offset. A chain of ten kit delay cells did the same at nine times the transistor count.
+* of offset.
 xrd latch latch_rc vss sky130_fd_pr__res_high_po w=0.35 l=29 $ 30 kohm
 xcd latch_rc vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 200 fF, a 6 ns RC gives at least 2 ns of margin at ff_cold
 xdly1 latch_rc vss vss vdd vdd latch_slow_n sky130_fd_sc_hd__inv_1
@@ -14,8 +14,8 @@ xclk latch_delayed vss vss vdd vdd reset sky130_fd_sc_hd__inv_2
 xtail tail reset vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ weak, so the pair integrates longer before the latch fires and its offset counts less
 
 * tail clear
-* With the tail pfet off the tail node floated near 1.2 V, where the input pair conducts a
-* little, so a hold that moved pulled the other hold through the pair (0.6 mV) and both drooped.
+* A floating tail settles near 1.2 V in reset, where the input pair conducts a little, so a
+* hold that moves pulls the other through the pair (0.6 mV for a 245 mV step) and both droop.
 xtail_clear tail reset vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ grounds the tail in reset, so the pair is off and isolates the holds
 
 * input pair

@@ -10,11 +10,11 @@ xoff bias det_off vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.2
 xdio bias bias vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 2.5 times the detector width, so the detector idles at 4 uA in weak inversion
 
 * cascode bias
-* The cascode gate is fed from its own divider. Tied to the bias diode through a resistor, it
-* carried the cascode source's step back onto the detector gate, which recovered over 10 ns.
+* The cascode gate has its own divider. Fed from the bias diode, it would carry the cascode
+* source's step back onto the detector gate, which then recovers over about 10 ns.
 xcen cascode_top det_off vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drops under 10 mV at 50 uA
 xrct cascode_top cascode_bias vss sky130_fd_pr__res_high_po w=0.35 l=15 $ 16 kohm
-xrcb cascode_bias vss vss sky130_fd_pr__res_high_po w=0.35 l=21 $ 22 kohm, 0.58 of vdd keeps the detector 0.2 V out of triode at ss_cold
+xrcb cascode_bias vss vss sky130_fd_pr__res_high_po w=0.35 l=21 $ 22 kohm, 0.58 of vdd leaves the detector 0.2 V of drain voltage at ss_cold
 xccas cascode_bias vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ 250 fF, 2.3 ns with the divider, so start-up and drain kicks recover fast
 
 * detector gate bias and coupling

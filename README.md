@@ -25,9 +25,9 @@ cal_fsm (SystemVerilog) <-- cmp <-- comparator (StrongARM) <-- hold_a, hold_b <-
 | bias_dac | spice/bias_dac.spice | 5-bit binary pfet DAC of 12.5 uA cells with a 75 uA offset into a diode replica of a whole driver half, which drives vb1, and 100 uA and 10 uA copies for the stack and the detector |
 | output_stack | spice/output_stack.spice | two 360 um nfet_g5v0d10v5 in series with gate resistors, top gate on a res_high_po divider with a MIM hold cap, replica bias for the bottom gate |
 | tap_atten | spice/tap_atten.spice | series res_high_po coupling and a compensated 1.4 kohm pi of 0 or 6.02 dB |
-| envelope_det | spice/envelope_det.spice | weak-inversion nfet detector with a cascode, a two-pole low-pass and a follower |
+| envelope_det | spice/envelope_det.spice | weak-inversion nfet detector with a cascode, a second pole whose first-pole cap is bootstrapped, a low-threshold follower and an output pole |
 | sample_hold | spice/sample_hold.spice | two matched transmission-gate channels with half-size dummies and MIM hold caps |
-| comparator | spice/comparator.spice | pfet-input StrongARM with an SR latch, its latch input delayed by ten kit delay cells |
+| comparator | spice/comparator.spice | pfet-input StrongARM with an SR latch, its latch input delayed by an RC and its tail grounded in reset |
 | erdrive | spice/erdrive.spice | the top level, with the lumped coils, transformer and match of spice/passives.spice (Q = 15) |
 | cal_fsm | rtl/cal_fsm.sv | the calibration search, with rtl/cal_fsm_cosim.sv as its ngspice co-simulation wrapper |
 
