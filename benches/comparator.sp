@@ -11,8 +11,9 @@ comparator block bench: offset, decision delay and the kickback margin at the co
 
 * supplies and bias
 vdd vdd 0 {vdd}
+vvpa vpa 0 {vpa}
 iiref vdd iref 10u
-xdac iref vdd 0 0 0 0 vb1 ib_stack ib_det vdd 0 bias_dac
+xdac iref vdd 0 0 0 0 vb1 vb1 vcas ib_stack ib_det vdd vpa 0 bias_dac
 * stands in for the stack replica on the unused mirror output
 rstack ib_stack 0 5k
 

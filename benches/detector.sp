@@ -16,7 +16,7 @@ detector path trial: gain error at which the comparator flips, driven by the out
 vdd vdd 0 {vdd}
 vvpa vpa 0 {vpa}
 iiref vdd iref 10u
-xdac iref vdd 0 0 0 0 vb1 ib_stack ib_det vdd 0 bias_dac
+xdac iref vdd 0 0 0 0 vb1 vb1 vcas ib_stack ib_det vdd vpa 0 bias_dac
 
 * output stack and match into 50 ohm, driven at its gate through 25 ohm like the stack bench
 * level1 holds to step1, level2 to step2, level3 after
