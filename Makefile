@@ -79,6 +79,21 @@ sweep:
 		--views "$$(grep '^Not a sign-off' $(SWEEP_LOG))" --csv doc/sweep.csv --plot doc/sweep.png \
 		$(addprefix $(SWEEP_FOLDER)/spec/sweep/,$(SWEEP_CORNERS)) && exit $$status
 
+# The whole circuit from a tone source of 15 dB return loss, resistive on either side of
+# 50 ohm (71.6 and 34.9 ohm a side), at the typical corner and at ss_hot. Not part of make test.
+SOURCE_MATCH_OHMS := 71.6 34.9
+SOURCE_MATCH_CORNERS := tt,ss_hot
+
+.PHONY: source-match
+source-match: rtl venv
+	mkdir -p $(BUILD)
+	for ohm in $(SOURCE_MATCH_OHMS); do \
+		signoff sim signoff/erdrive.toml whole_source --corner $(SOURCE_MATCH_CORNERS) -j 2 \
+			-D source_ohm=$$ohm > $(BUILD)/source_match_$$ohm.log 2>&1; \
+		status=$$?; echo "source $$ohm ohm a side:"; cat $(BUILD)/source_match_$$ohm.log; \
+		[ $$status -eq 0 ] || exit $$status; \
+	done
+
 # build/ also holds private run configurations, so only build outputs go
 clean:
 	rm -rf $(BUILD)/rtl $(BUILD)/signoff

@@ -7,9 +7,9 @@ rvpa vpa_source vpa 0.1
 vvss vss 0 0
 iiref vdd iref 10u
 
-* tone source, 50 ohm a side
-rsource_p tone_p rf_inp 50
-rsource_n tone_n rf_inn 50
+* tone source, 50 ohm a side unless a bench models a mismatched source
+rsource_p tone_p rf_inp {source_ohm}
+rsource_n tone_n rf_inn {source_ohm}
 
 xdut rf_inp rf_inn rf_out iref code4 code3 code2 code1 code0 att_in att_tap
 + sample_a sample_b latch det_en cmp vdd vpa vss erdrive

@@ -22,6 +22,7 @@ BIAS_NODES = ["v(xdut.vb1)", "v(xdut.vb2)"]
 BIAS_TOLERANCE = 0.1e-3
 BIAS_STOP = 1.5e-6
 BIAS_QUIET = 300e-9
+# tone source resistance a side; the source-match case of make source-match changes it
 SOURCE_OHM = 50.0
 LOAD_OHM = 50.0
 STANDARD_CELLS = Path("sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
@@ -66,6 +67,14 @@ def standard_cell_include(header):
 def transient(stop):
     """Analysis line of a transient to stop, on the step of every bench of the whole circuit."""
     return f".tran 40p {stop:.6g} 0 40p\n"
+
+
+def set_source_ohm(ohm):
+    """Resistance a side of the tone source, for the benches that model a mismatched source."""
+    global SOURCE_OHM
+    if not (np.isfinite(ohm) and ohm > 0):
+        raise BenchError(f"the source resistance must be positive, got {ohm}")
+    SOURCE_OHM = float(ohm)
 
 
 def emf_for_dbm(pin_dbm):
@@ -115,6 +124,7 @@ def run_deck(env, name, body, analysis, vectors, with_logic):
         f"{standard_cell_include(header)}"
         f".include {ROOT}/spice/passives.spice\n"
         f".include {ROOT}/spice/erdrive.spice\n"
+        f".param source_ohm={SOURCE_OHM:.6g}\n"
         f".include {ROOT}/benches/erdrive_core.cir\n"
         f"{logic}{body}"
         f"{analysis}"

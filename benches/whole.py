@@ -1,7 +1,8 @@
+import argparse
 import sys
 
 from erdrive_run import (BenchError, code_at, crossing, emf_for_dbm, environment, input_dbm,
-                         output_dbm, run_deck, tone_lines, transient)
+                         output_dbm, run_deck, set_source_ohm, tone_lines, transient)
 
 TONE_OUTPUT_DBM = 6.0
 TONE_TOLERANCE_DB = 0.2
@@ -73,6 +74,11 @@ def start_up(env):
 
 
 def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--source-ohm", type=float, default=50.0,
+                        help="tone source resistance a side, 50 ohm unless a mismatched source is modelled")
+    options = parser.parse_args()
+    set_source_ohm(options.source_ohm)
     env = environment()
     tone, result, runs = start_up(env)
     print(f"tone_dbm = {result['pout_tone']:.3f}")
