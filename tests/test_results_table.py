@@ -1,0 +1,57 @@
+import pytest
+
+from erdrive_measure.results_table import markdown, read_values
+
+HEADER = "row,where,value,unit,netlist\n"
+
+
+def write(path, text):
+    path.write_text(HEADER + text)
+    return path
+
+
+def test_known_table(tmp_path):
+    values = write(tmp_path / "values.csv",
+                   "gain,tt,17.5,dB,extracted\ngain,ss_hot,14.25,dB,extracted\n"
+                   "cal_error,\"tt, 3sigma of 30 samples\",0.093,dB,schematic\n")
+    table = read_values(values)
+    assert table["gain"]["ss_hot"] == (14.25, "dB", "extracted")
+    assert table["cal_error"]["tt"] == (0.093, "dB", "schematic")
+    text = markdown(table, ["gain", "cal_error"])
+    assert "| gain | dB | 17.5 E |  | 14.25 E |  |" in text
+    assert "| cal_error | dB | 0.093 S |  |  |  |" in text
+
+
+def test_corners_keep_their_columns_in_either_order(tmp_path):
+    first = write(tmp_path / "a.csv", "gain,tt,1,dB,schematic\ngain,ff_cold,2,dB,schematic\n")
+    second = write(tmp_path / "b.csv", "gain,ff_cold,2,dB,schematic\ngain,tt,1,dB,schematic\n")
+    assert markdown(read_values(first)) == markdown(read_values(second))
+    assert "| gain | dB | 1 S |  |  | 2 S |" in markdown(read_values(first))
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(ValueError):
+        read_values(tmp_path / "none.csv")
+
+
+def test_garbled_value_fails(tmp_path):
+    with pytest.raises(ValueError):
+        read_values(write(tmp_path / "v.csv", "gain,tt,high,dB,schematic\n"))
+
+
+def test_missing_column_fails(tmp_path):
+    path = tmp_path / "v.csv"
+    path.write_text("row,where,value\ngain,tt,1\n")
+    with pytest.raises(ValueError):
+        read_values(path)
+
+
+def test_unknown_view_fails(tmp_path):
+    with pytest.raises(ValueError):
+        read_values(write(tmp_path / "v.csv", "gain,tt,1,dB,drawn\n"))
+
+
+def test_asking_for_an_absent_row_fails(tmp_path):
+    table = read_values(write(tmp_path / "v.csv", "gain,tt,1,dB,schematic\n"))
+    with pytest.raises(ValueError):
+        markdown(table, ["power"])
