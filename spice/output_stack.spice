@@ -27,13 +27,4 @@ xrb ib_stack vb2 vss sky130_fd_pr__res_high_po w=0.69 l=1
 * about 5.5 pF, 32 ohm at the carrier, decouples the cold end of the secondary
 * a larger cap would take the replica current too long to charge at power-up
 xcb vb2 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=3
-
-* wire load estimate
-cw_drain drain vss 20f
-* wire load estimate
-cw_mid mid vss 10f
-* wire load estimate
-cw_g1 g1 vss 10f
-* wire load estimate
-cw_g2 g2 vss 5f
 .ends output_stack
