@@ -381,6 +381,55 @@ Bias disturbed by the large drive
    0.02 dB.
 
 
+Layout
+------
+
+Figures here come from Magic's full rule check of the block's GDS, from ``signoff
+extract`` of the block's own configuration, and from ``signoff run`` of that configuration with
+``--only drc,lvs,pex``.
+
+Output stack: hold cap against the decoupling
+   The first build of the output stack failed capm.2a in Magic's check at 12 places. The hold
+   cap's MIM layer stood 0.4 um from the vb2 decoupling's, where the rule asks 0.84 um. The hold
+   cap and the divider beside it moved 0.5 um to the right, which leaves 0.9 um, and metal3 joins
+   the two bottom plates across the gap.
+
+Output stack: via landings near the MIM caps
+   The same build failed capm.11 at 16 places and met3.3d at 5. The metal3 landing of the hold
+   cap's top plate stood 1.0 um from that cap's MIM layer (capm.11 asks 1.34 um), and the vb2
+   landing stood 0.34 um from the decoupling's bottom plate (met3.3d asks 0.4 um beside a plate
+   that wide) and 0.54 um from its MIM layer. The hold cap rose 0.5 um, which leaves 1.45 um, and
+   the vb2 landing moved to 1.39 um from the decoupling's MIM layer.
+
+Output stack: via enclosure
+   The same build failed via.5a at 8 places, via2.4a at 8 and met3.4 at 1, at the vias of the
+   guard ring tap and of the replica's source. A contact drawn as a bare box in Magic leaves too
+   little metal on one side for these rules. Every via outside the finger rows is now drawn with
+   0.05 um of both metals around it.
+
+Output stack: wide metal1 beside rg1
+   The same build failed met1.3b at 7 places. The strap that joins the outer heads of the two rg1
+   halves stood 0.155 um from their joined middle head, which is 5.7 um wide, and metal1 wider
+   than 3 um needs 0.28 um. The strap moved 0.125 um outward.
+
+Output stack: resistors read as generic poly
+   The first ``signoff extract`` matched none of the five resistors, which came out of the GDS as
+   res_generic_po. The script ran Magic's full rule check before it wrote the GDS, and that check
+   loads Magic's DRC CIF style, so the GDS lacked the resistor implant (RPM, 86/20) on every
+   resistor cell. The script now writes the GDS first and checks afterwards.
+
+Output stack: bottom plates closer than 1.2 um
+   With Magic's check clean, KLayout's deck failed capm.2b at 2 places, at (32.122, 66.334) and
+   (32.122, 51.066), the corners of the hold cap. The deck wants metal3 over the whole gap
+   between two bottom plates closer than 1.2 um, corners included, and the metal3 between the
+   plates ended at the hold cap's ends. It now reaches 1.1 um beyond them.
+
+Output stack: narrower finger metal
+   The finger strips carry 65.6 fF of wiring capacitance from drain to mid node in the
+   extraction. Finger metal2 of 0.3 um in place of 0.4 um, over a bare via1, failed via.5a at 304
+   places in Magic's check and lowered that capacitance only to 58.3 fF. The fingers keep 0.4 um
+   of metal2 over a via1 with 0.05 um of added metal on both layers.
+
 Compression sweep
 -----------------
 
