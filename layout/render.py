@@ -11,7 +11,7 @@ def main():
     parser.add_argument("gds")
     parser.add_argument("png")
     parser.add_argument("--cell", help="top cell (default: the layout's only top cell)")
-    parser.add_argument("--width", type=int, default=800)
+    parser.add_argument("--width", type=int, default=600)
     options = parser.parse_args()
 
     kit = os.environ.get("PDK_ROOT")
@@ -37,7 +37,8 @@ def main():
         view.select_cell(cell.cell_index(), 0)
     view.max_hier()
     view.zoom_fit()
-    box = view.box()
+    top = layout.cell(options.cell) if options.cell else layout.top_cell()
+    box = top.dbbox()
     height = max(200, int(options.width * box.height() / max(box.width(), 1e-9)))
     view.save_image(options.png, options.width, min(height, 2 * options.width))
 
