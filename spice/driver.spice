@@ -26,12 +26,4 @@ xk_n dn vcas pair_drain_n vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=100 ad=1.45 a
 * cascode gate decoupling beside the gates, kept small so vcas settles quickly at power-up
 xcd vcas vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 
-* wire load estimates
-cw_gp gp vss 20f
-cw_gn gn vss 20f
-cw_dp dp vss 30f
-cw_dn dn vss 30f
-cw_pair_drain_p pair_drain_p vss 20f
-cw_pair_drain_n pair_drain_n vss 20f
-cw_vcas vcas vss 20f
 .ends driver
