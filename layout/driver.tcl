@@ -118,7 +118,7 @@ set row_x2 [expr {-$row_x1}]
 
 # sources: a metal2 bus with a metal3 strap, out to the guard ring and the left edge
 rect m2 -98.1 -0.4 98.1 0.4
-rect m3 -104.0 -0.6 104.5 0.6
+rect m3 -104.0 -0.5 104.5 0.5
 for {set g 0} {$g < $groups} {incr g 2} {
     set xv [stripe_x [expr {$first + 4 * $g + 2}]]
     rect via2 [expr {$xv - 0.14}] -0.14 [expr {$xv + 0.14}] 0.14
@@ -128,7 +128,7 @@ foreach side {1 -1} {
     srect $side m2 $row_x1 0.6 $row_x2 1.1
     # drains carry the signal current out to the left edge on metal3
     srect $side m2 $row_x1 1.4 $row_x2 2.6
-    srect $side m3 -104.0 0.9 $row_x2 2.6
+    srect $side m3 -104.0 1.3 $row_x2 2.6
     for {set k 0} {$k <= [expr {-2 * $first}]} {incr k 4} {
         set xv [stripe_x [expr {$first + $k}]]
         srect $side via2 [expr {$xv - 0.14}] 1.56 [expr {$xv + 0.14}] 1.84
@@ -139,12 +139,13 @@ foreach side {1 -1} {
 # Metal1 stubs run outward from the gate pads under the rails. On each side the
 # inner rail is vcas, the middle one the gate of the half whose passives lie on
 # that side, and the outer one the other half's gate, so each half has one
-# middle and one outer rail.
+# middle and one outer rail. The rails stay on metal2 alone, with no strap
+# over them, to keep the two gates and the drains apart.
 set pad_y 2.66
-set ring_y 5.6
+set ring_y 6.0
 set rail(vcas) {3.05 3.45}
 set rail(middle) {3.75 4.35}
-set rail(outer) {4.65 5.25}
+set rail(outer) {4.85 5.45}
 
 proc gate_stub {side x net} {
     set x1 [expr {$x - 0.13}]
@@ -177,13 +178,6 @@ foreach side {1 -1} {
     srect $side m2 $row_x1 [lindex $rail(vcas) 0] 101.5 [lindex $rail(vcas) 1]
     srect $side m2 $row_x1 [lindex $rail(middle) 0] $row_x2 [lindex $rail(middle) 1]
     srect $side m2 $row_x1 [lindex $rail(outer) 0] $row_x2 [lindex $rail(outer) 1]
-    srect $side m3 $row_x1 2.9 $row_x2 [lindex $rail(middle) 1]
-    srect $side m3 $row_x1 [lindex $rail(outer) 0] $row_x2 6.0
-    for {set k 0} {$k <= [expr {-2 * $first}]} {incr k 4} {
-        set xv [stripe_x [expr {$first + $k}]]
-        srect $side via2 [expr {$xv - 0.14}] 3.91 [expr {$xv + 0.14}] 4.19
-        srect $side via2 [expr {$xv - 0.14}] 4.81 [expr {$xv + 0.14}] 5.09
-    }
 }
 
 # guard ring
@@ -276,16 +270,35 @@ foreach side {1 -1} {
 }
 
 # gate feeds
-# Metal4 straps take each half's gate from its resistors to its middle rail on
-# the near side and across the row to its outer rail on the far side. The p
-# and n straps alternate along the row, each set the other's mirror image.
+# Each half's gate resistors feed a metal4 bus over its resistor strip. Narrow
+# metal4 drops from the bus land on the half's middle rail on the near side and
+# cross the row to its outer rail on the far side. The drops of the two halves
+# alternate every 6 um, the n drops being the p drops turned through 180
+# degrees about the row's centre.
+proc rail_landing {side x rail} {
+    set y1 [lindex $::rail($rail) 0]
+    set y2 [lindex $::rail($rail) 1]
+    set yc [expr {($y1 + $y2) / 2}]
+    srect $side m3 [expr {$x - 0.6}] $y1 [expr {$x + 0.6}] $y2
+    srect $side via2 [expr {$x - 0.55}] [expr {$yc - 0.14}] [expr {$x - 0.25}] [expr {$yc + 0.14}]
+    srect $side via3 [expr {$x - 0.05}] [expr {$yc - 0.16}] [expr {$x + 0.5}] [expr {$yc + 0.16}]
+}
+
 foreach side {1 -1} {
-    for {set k 0} {$k < 6} {incr k} {
-        set x [expr {$side * (-33.0 + 12.0 * $k)}]
-        srect $side m4 [expr {$x - 1.0}] -6.0 [expr {$x + 1.0}] 8.6
-        srect $side via3 [expr {$x - 0.9}] 6.55 [expr {$x + 0.9}] 7.5
-        srect $side via3 [expr {$x - 0.9}] 3.0 [expr {$x + 0.9}] 3.7
-        srect $side via3 [expr {$x - 0.9}] -5.9 [expr {$x + 0.9}] -5.3
+    set drops {}
+    for {set k 0} {$k < 16} {incr k} {
+        lappend drops [expr {$side * (-93.0 + 12.0 * $k)}]
+    }
+    set x1 [expr {min([lindex $drops 0], [lindex $drops end]) - 1.0}]
+    set x2 [expr {max([lindex $drops 0], [lindex $drops end]) + 1.0}]
+    srect $side m4 $x1 6.4 $x2 8.6
+    foreach x $drops {
+        srect $side m4 [expr {$x - 0.6}] [expr {-[lindex $rail(outer) 1]}] [expr {$x + 0.6}] 6.4
+        rail_landing $side $x middle
+        rail_landing [expr {-$side}] $x outer
+        if {abs($x) < 34.0} {
+            srect $side via3 [expr {$x - 0.5}] 6.55 [expr {$x + 0.5}] 7.5
+        }
     }
 }
 
@@ -312,11 +325,11 @@ port_label ap m5 -4.0 105.9 4.0 107.9
 port_label an m5 -4.0 -107.9 4.0 -105.9
 port_label gp m3 -98.4 28.7 -97.4 30.7
 port_label gn m3 -98.4 -30.7 -97.4 -28.7
-port_label dp m3 -104.0 0.9 -103.0 2.6
-port_label dn m3 -104.0 -2.6 -103.0 -0.9
+port_label dp m3 -104.0 1.3 -103.0 2.6
+port_label dn m3 -104.0 -2.6 -103.0 -1.3
 port_label vb1 m4 122.5 -1.0 124.5 1.0
 port_label vcas m4 99.5 -1.0 101.5 1.0
-port_label vss m3 -104.0 -0.6 -103.0 0.6
+port_label vss m3 -104.0 -0.5 -103.0 0.5
 
 select top cell
 gds write driver.gds
