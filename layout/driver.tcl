@@ -51,7 +51,7 @@ proc port_label {name layer x1 y1 x2 y2} {
 }
 
 # device cells
-set unit [generate sky130_fd_pr__nfet_01v8 w 5 l 0.15 nf 2 guard 0]
+set unit [generate sky130_fd_pr__nfet_01v8 w 5 l 0.15 nf 2 guard 0 viasrc 0]
 set coupling_rows [generate sky130_fd_pr__cap_mim_m3_1 w 30 l 30 nx 6 ny 2]
 set coupling_top [generate sky130_fd_pr__cap_mim_m3_1 w 30 l 30 nx 5 ny 1]
 set decoupling [generate sky130_fd_pr__cap_mim_m3_1 w 15 l 15]
@@ -92,11 +92,17 @@ place $unit [stripe_x [expr {-$first + 1}]] 0 0
 # diffusion buses
 # Every stripe of source, pair_drain or drain climbs by one via to its own
 # metal2 bus over the row. The p half's buses lie above the sources and the
-# n half's below, at mirrored heights.
+# n half's below, at mirrored heights. The unit's middle stripe, pair_drain,
+# is drawn without its metal1 strip (viasrc 0), which takes a good part of
+# that node's capacitance to its neighbours away, and gets one contact of its
+# own under the via.
 set bus_y(pair_drain) 0.85
 set bus_y(drain) 2.25
 
-proc stripe_via {x y} {
+proc stripe_via {x y {contact 0}} {
+    if {$contact} {
+        rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    }
     rect m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
     rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
 }
@@ -105,12 +111,15 @@ for {set g 0} {$g < $groups} {incr g} {
     set s [expr {$first + 4 * $g}]
     set side [side_of [half_of $g]]
     stripe_via [stripe_x $s] 0
-    stripe_via [stripe_x [expr {$s + 1}]] [expr {$side * $bus_y(pair_drain)}]
+    stripe_via [stripe_x [expr {$s + 1}]] [expr {$side * $bus_y(pair_drain)}] 1
     stripe_via [stripe_x [expr {$s + 2}]] [expr {$side * $bus_y(drain)}]
-    stripe_via [stripe_x [expr {$s + 3}]] [expr {$side * $bus_y(pair_drain)}]
+    stripe_via [stripe_x [expr {$s + 3}]] [expr {$side * $bus_y(pair_drain)}] 1
 }
-foreach s [list [expr {$first - 2}] [expr {$first - 1}] [expr {-$first}] [expr {-$first + 1}] [expr {-$first + 2}]] {
+foreach s [list [expr {$first - 2}] [expr {-$first}] [expr {-$first + 2}]] {
     stripe_via [stripe_x $s] 0
+}
+foreach s [list [expr {$first - 1}] [expr {-$first + 1}]] {
+    stripe_via [stripe_x $s] 0 1
 }
 
 set row_x1 [expr {[stripe_x $first] - 0.2}]
@@ -144,8 +153,8 @@ foreach side {1 -1} {
 set pad_y 2.66
 set ring_y 6.0
 set rail(vcas) {3.05 3.45}
-set rail(middle) {3.75 4.35}
-set rail(outer) {4.85 5.45}
+set rail(middle) {3.75 4.15}
+set rail(outer) {4.65 5.05}
 
 proc gate_stub {side x net} {
     set x1 [expr {$x - 0.13}]
@@ -264,7 +273,8 @@ foreach side {1 -1} {
             set xc [expr {($k - ($columns - 1) / 2.0) * $cap_pitch - 0.73}]
             srect $side via4 [expr {$xc - 13.0}] [expr {$yc - 3.0}] [expr {$xc + 13.0}] [expr {$yc + 3.0}]
         }
-        srect $side m5 -98.0 [expr {$yc - 3.5}] 98.0 [expr {$yc + 3.5}]
+        set half_width [expr {$columns * $cap_pitch / 2 - 1.0}]
+        srect $side m5 -$half_width [expr {$yc - 3.5}] $half_width [expr {$yc + 3.5}]
     }
     srect $side m5 -4.0 [lindex $cap_row_y 0] 4.0 [expr {[lindex $cap_row_y 2] + 15.0}]
 }
