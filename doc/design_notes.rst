@@ -381,6 +381,97 @@ Bias disturbed by the large drive
    0.02 dB.
 
 
+Layout
+------
+
+Figures in this section come from ``signoff extract signoff/driver.toml driver`` and
+``signoff run signoff/driver.toml`` on the drawn block, whose row driver_gm is judged on the
+extracted netlist at the four corners of the driver's limits.
+
+The driver is one row of 404 nfet_01v8 fingers along the block's horizontal centre line.
+Each unit of the kit's two-finger generator is a pair finger and its cascode finger sharing
+the pair_drain diffusion, and two units mirrored about their drain form a group. The 100
+groups run p n n p along the row, so both halves have the same centroid, with a dummy unit
+tied to vss at each end. The p half's resistors and coupling capacitors lie above the row and
+the n half's are their mirror image below it, so the two halves see the same wiring
+capacitance to within 1%.
+
+Gate contacts of neighbouring fingers on one side
+   The first row mirrored each group's second unit left to right and turned the p groups
+   upside down, so that one side of the row reached every pair gate of one half. Neighbouring
+   gates then had their poly contacts on the same side, 0.48 um apart, and the DRC found 151
+   poly.2 and 155 li.3 errors in the kit's KLayout deck and 453 poly.2 errors in Magic's
+   rules. At l = 0.15 um the generator's contacts must alternate from end to end of the row,
+   so the second unit of each group is now turned through 180 degrees. Each side then carries
+   the vcas rail and the gate rails of both halves, and metal4 drops take each half's gate
+   across the row to its rail on the far side.
+
+Guard ring corners
+   The side bars of the row's guard ring stopped 0.1 um short of its top and bottom bars,
+   which gave 4 m1.2 errors in KLayout's deck and 12 met1.2 errors in Magic's rules at the
+   four corners. The side bars now run the ring's full height.
+
+Decoupling capacitor next to the vcas pads
+   The metal3 pads that take vcas up to its metal4 bar were 1.0 um from the bottom plate of
+   the decoupling capacitor, against 1.2 um in KLayout's capm.2b_a and 1.34 um in Magic's
+   capm.11 (2 and 10 errors). The capacitor sits 1 um further out.
+
+Gates joined to vss
+   After the row was reworked, LVS found gate_p and gate_n joined to vss. The layout script
+   still drew the first row's guard ring at 5.0 um from the centre line, and its metal1 crossed
+   the stubs of the outer gate rails, which now reach 5.11 um. With that ring removed the
+   layout matches.
+
+Gate rails coupled to each other and to the drains
+   With metal3 straps over the middle and outer gate rails, the extraction gave 120 fF between
+   gate_p and gate_n and 26.7 fF from each drain to its own gate, and driver_gm read 17.82 mS
+   at tt. The rails now stay on metal2, and each half's gate comes from a metal4 bus over its
+   resistor strip through 16 metal4 drops spread along the row. The coupling is 52 fF between
+   the gates and 12.7 fF from each drain to its own gate. A further 9.2 fF from each drain to
+   the other half's gate cancels part of that Miller capacitance under differential drive.
+
+Capacitance of pair_drain
+   The generator's metal1 strip over every contact stripe coupled each pair_drain stripe to
+   its source and drain neighbours along their whole 5 um, which gave 117 fF from pair_drain
+   to vss and 111 fF to the drain of the same half. The units are now generated with
+   viasrc 0, so the pair_drain stripe keeps its local interconnect only, and one contact under
+   its via joins it to its bus. The figures fell to 75 fF and 67 fF, and driver_gm at tt rose
+   from 17.87 to 17.99 mS.
+
+Gate resistors below Magic's poly resistor width (open)
+   Magic extracts a res_high_po's length as its drawn body plus 0.16 um, so the kit's
+   generator draws the schematic's l = 0.5 um gate resistors with a body of 0.34 um. Magic's
+   P+ poly.1a checks every side of the body against 0.35 um and reports all 24 gate resistors,
+   while the kit's KLayout deck passes them. A 0.35 um body extracts as l = 0.51 um, which
+   raises each half's 8.35 ohm gate resistance by 0.55%. That is a change of the circuit, so
+   the gate resistors stay as the schematic has them, and these 24 errors are the driver's
+   only DRC failures.
+
+.. list-table:: Driver transconductance, from signoff run signoff/driver.toml and signoff sim --schematic
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+   * - driver_gm on the schematic without wire loads (mS)
+     - 18.30
+     - 20.14
+     - 14.18
+     - 22.97
+   * - driver_gm on the extracted layout (mS), at least 11
+     - 17.99
+     - 19.85
+     - 14.01
+     - 22.52
+
+The block measures 228.5 by 216.2 um (driver.area_um2 = 49402), its extracted wiring
+capacitance is 4.43 pF, most of it the 1.43 pF from each pad to its gate node over the
+coupling capacitors, and LVS matches with the dummies dropped.
+
+
 Compression sweep
 -----------------
 
