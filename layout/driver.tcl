@@ -59,13 +59,11 @@ set gate_resistor [generate sky130_fd_pr__res_high_po_5p73 w 5.73 l 0.5 nx 12 gu
 set termination [generate sky130_fd_pr__res_high_po_5p73 w 5.73 l 2.3 nx 4 guard 0]
 
 # pair row
-# Each unit is one pair finger and its cascode finger sharing the pair_drain
-# diffusion. Two units mirrored about their drain make a group of four gates:
-# source, pair gate, pair_drain, cascode gate, drain, and back again. At
-# l = 0.15 neighbouring gates must take their contacts on opposite sides, so
-# the second unit is turned through 180 degrees: every group reaches its pair
-# gates at the bottom (first) and top (last), its cascode gates at the top and
-# bottom, and the row alternates from end to end.
+# A unit is a pair finger and its cascode finger sharing the pair_drain
+# diffusion, and a group is two units sharing their drain. At l = 0.15 the gate
+# contacts of neighbouring fingers must alternate sides, so the second unit is
+# turned through 180 degrees rather than mirrored. Each group then has one pair
+# gate and one cascode gate on each side of the row.
 set pitch 0.48
 set groups 100
 set first [expr {-2 * $groups}]
@@ -90,12 +88,9 @@ place $unit [stripe_x [expr {$first - 1}]] 0 180
 place $unit [stripe_x [expr {-$first + 1}]] 0 0
 
 # diffusion buses
-# Every stripe of source, pair_drain or drain climbs by one via to its own
-# metal2 bus over the row. The p half's buses lie above the sources and the
-# n half's below, at mirrored heights. The unit's middle stripe, pair_drain,
-# is drawn without its metal1 strip (viasrc 0), which takes a good part of
-# that node's capacitance to its neighbours away, and gets one contact of its
-# own under the via.
+# The pair_drain stripes are generated without their metal1 strip (viasrc 0),
+# which removes much of that node's capacitance to its neighbours, and get one
+# contact of their own under the via to their bus.
 set bus_y(pair_drain) 0.85
 set bus_y(drain) 2.25
 
@@ -145,11 +140,9 @@ foreach side {1 -1} {
 }
 
 # gate rails
-# Metal1 stubs run outward from the gate pads under the rails. On each side the
-# inner rail is vcas, the middle one the gate of the half whose passives lie on
-# that side, and the outer one the other half's gate, so each half has one
-# middle and one outer rail. The rails stay on metal2 alone, with no strap
-# over them, to keep the two gates and the drains apart.
+# On each side the inner rail is vcas, the middle one the gate of the half whose
+# passives lie on that side and the outer one the other half's gate. The rails
+# get no metal3 strap, which would couple the two gates and the drains.
 set pad_y 2.66
 set ring_y 6.0
 set rail(vcas) {3.05 3.45}
@@ -213,10 +206,6 @@ foreach x [list -$ring_x $ring_x] {
 }
 
 # passives
-# Per half, from the row outward: the gate resistors and the terminations in
-# one strip, then the coupling capacitors in rows of 6, 6 and 5 units whose
-# bottom plates (gp) are joined in metal3 and whose top plates (ap) are joined
-# by metal5 straps over each row.
 set strip_y 6.8
 set resistor_pitch 6.21
 set cap_pitch 33.06
@@ -268,6 +257,8 @@ foreach side {1 -1} {
     }
 
     # top plates
+    # each top plate lies 0.73 um left of its unit's centre, beside the
+    # bottom plate's contact
     foreach yc $cap_row_y columns {6 6 5} {
         for {set k 0} {$k < $columns} {incr k} {
             set xc [expr {($k - ($columns - 1) / 2.0) * $cap_pitch - 0.73}]
@@ -280,11 +271,9 @@ foreach side {1 -1} {
 }
 
 # gate feeds
-# Each half's gate resistors feed a metal4 bus over its resistor strip. Narrow
-# metal4 drops from the bus land on the half's middle rail on the near side and
-# cross the row to its outer rail on the far side. The drops of the two halves
-# alternate every 6 um, the n drops being the p drops turned through 180
-# degrees about the row's centre.
+# Metal4 drops from a bus over each half's resistors land on its middle rail
+# and cross the row to its outer rail. The n drops are the p drops turned
+# through 180 degrees about the row's centre.
 proc rail_landing {side x rail} {
     set y1 [lindex $::rail($rail) 0]
     set y2 [lindex $::rail($rail) 1]
