@@ -59,7 +59,9 @@ demo: rtl venv
 	$(VENV)/bin/python benches/plot_calibration.py $(DEMO_RUN) doc/calibration.png
 
 # The sweep is not part of make test. Each corner runs one simulation at a time, for about
-# 105 CPU minutes. The CSV and plot are written even when a code fails, and the target then fails.
+# 105 CPU minutes. It simulates the schematic netlists, and the sign-off run covers the extracted
+# core at the calibrated code. The CSV and plot are written even when a code fails, and the target
+# then fails.
 SWEEP_CORNERS := tt ss_cold ss_hot ff_cold
 SWEEP_CODES := 0-31
 SWEEP_FOLDER := $(BUILD)/signoff/erdrive.sim.sweep
@@ -67,7 +69,7 @@ SWEEP_LOG := $(BUILD)/sweep.log
 comma := ,
 empty :=
 space := $(empty) $(empty)
-SWEEP_COMMAND = signoff sim signoff/erdrive.toml sweep --corner $(subst $(space),$(comma),$(strip $(SWEEP_CORNERS))) -j 4 -D sweep_codes=$(SWEEP_CODES)
+SWEEP_COMMAND = signoff sim signoff/erdrive.toml sweep --schematic --corner $(subst $(space),$(comma),$(strip $(SWEEP_CORNERS))) -j 4 -D sweep_codes=$(SWEEP_CODES)
 
 .PHONY: sweep
 sweep:

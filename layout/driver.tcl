@@ -55,7 +55,7 @@ set unit [generate sky130_fd_pr__nfet_01v8 w 5 l 0.15 nf 2 guard 0 viasrc 0]
 set coupling_rows [generate sky130_fd_pr__cap_mim_m3_1 w 30 l 30 nx 6 ny 2]
 set coupling_top [generate sky130_fd_pr__cap_mim_m3_1 w 30 l 30 nx 5 ny 1]
 set decoupling [generate sky130_fd_pr__cap_mim_m3_1 w 15 l 15]
-set gate_resistor [generate sky130_fd_pr__res_high_po_5p73 w 5.73 l 0.5 nx 12 guard 0]
+set gate_resistor [generate sky130_fd_pr__res_high_po_5p73 w 5.73 l 0.51 nx 12 guard 0]
 set termination [generate sky130_fd_pr__res_high_po_5p73 w 5.73 l 2.3 nx 4 guard 0]
 
 # pair row

@@ -64,17 +64,4 @@ xp_stack ib_stack stack_ref vpa vpa sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 m=4 ad
 * 10 uA for the detector
 xp_det ib_det pref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* wire load estimates
-cw_pref pref vss 50f
-cw_vb1 vb1 vss 50f
-cw_replica_gate replica_gate vss 20f
-cw_vcas vcas vss 20f
-cw_replica_drain replica_drain vss 20f
-cw_stack_ref stack_ref vss 10f
-cw_unit_offset unit_offset vss 20f
-cw_unit4 unit4 vss 20f
-cw_unit3 unit3 vss 10f
-cw_unit2 unit2 vss 5f
-cw_unit1 unit1 vss 5f
-cw_unit0 unit0 vss 5f
 .ends bias_dac

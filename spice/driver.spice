@@ -9,9 +9,10 @@ xrt_p gp vb1 vss sky130_fd_pr__res_high_po w=5.73 l=2.3 m=4
 xrt_n gn vb1 vss sky130_fd_pr__res_high_po w=5.73 l=2.3 m=4
 
 * 8.4 ohm gate resistors damp the negative input resistance that the gate-drain capacitance
-* and the transformer's leakage inductance give near 5 GHz at fast corners
-xrg_p gp gate_p vss sky130_fd_pr__res_high_po w=5.73 l=0.5 m=12
-xrg_n gn gate_n vss sky130_fd_pr__res_high_po w=5.73 l=0.5 m=12
+* and the transformer's leakage inductance give near 5 GHz at fast corners. l = 0.51 um is
+* the shortest body of 0.35 um that Magic's poly resistor rule accepts.
+xrg_p gp gate_p vss sky130_fd_pr__res_high_po w=5.73 l=0.51 m=12
+xrg_n gn gate_n vss sky130_fd_pr__res_high_po w=5.73 l=0.51 m=12
 
 * common-source pair, 100 x 5 um a side: near threshold at 1.7 to 2.7 uA/um it expands at about
 * 50 mV of gate swing and still has the gm for the gain
