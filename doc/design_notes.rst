@@ -479,14 +479,14 @@ Driver: Capacitance of pair_drain
    its via joins it to its bus. The figures fell to 75 fF and 67 fF, and driver_gm at tt rose
    from 17.87 to 17.99 mS.
 
-Driver: Gate resistors below Magic's poly resistor width (open)
+Driver: Gate resistors below Magic's poly resistor width
    Magic extracts a res_high_po's length as its drawn body plus 0.16 um, so the kit's
    generator draws the schematic's l = 0.5 um gate resistors with a body of 0.34 um. Magic's
-   P+ poly.1a checks every side of the body against 0.35 um and reports all 24 gate resistors,
-   while the kit's KLayout deck passes them. A 0.35 um body extracts as l = 0.51 um, which
-   raises each half's 8.35 ohm gate resistance by 0.55%. That is a change of the circuit, so
-   the gate resistors stay as the schematic has them, and these 24 errors are the driver's
-   only DRC failures.
+   P+ poly.1a checks every side of the body against 0.35 um and reported all 24 gate
+   resistors, while the kit's KLayout deck passed them. The gate resistors are now l = 0.51 um
+   in the schematic and in the layout, a 0.35 um body, which raises each half's 8.35 ohm gate
+   resistance by 0.55%. Both rule checks pass, and driver_gm on the extracted block is the same
+   to four digits at every corner.
 
 .. list-table:: Driver transconductance, from signoff run signoff/driver.toml and signoff sim --schematic
    :header-rows: 1
@@ -511,6 +511,19 @@ Driver: Gate resistors below Magic's poly resistor width (open)
 The block measures 228.5 by 216.2 um (driver.area_um2 = 49402), its extracted wiring
 capacitance is 4.43 pF, most of it the 1.43 pF from each pad to its gate node over the
 coupling capacitors, and LVS matches with the dummies dropped.
+
+The bias DAC is one block of 11112 um2 (bias_dac.area_um2 in signoff run signoff/bias_dac.toml).
+Its 31 current units and the 5/0.5 reference diode form an array of five rows of 19 pfets
+with a ring of dummies, where every binary weight is point-symmetric about the bit 0 unit in
+the centre. The offset's 15 units are odd in number, so a triangle of three offset units
+faces a triangle of three dummies. Each weight has its own steering row beside the array,
+whose lane runs straight into the array row of the same net. The replica and its cascode
+are one row of 150 fingers each with a shorted dummy at each end, in their own substrate
+ring. The reference mirror is one column of 2/1 nfets with the iref diode in the middle and
+the pref and stack copies in common centroid about it. The extracted wiring capacitance is
+1.55 pF, and dac_dnl on the extracted block reads 0.0085 LSB at its worst corner against
+0.5 LSB. The fault check of that run plants one bit 4 unit on the offset's lane of the array plan,
+and dac_dnl then fails.
 
 Compression sweep
 -----------------
