@@ -7,9 +7,9 @@ DEMO_RUN := $(BUILD)/signoff/erdrive.sim.whole/spec/whole/tt
 # the benches run "python3", which must find the project's packages
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all rtl venv layout layout-png test pytest signoff demo clean
+.PHONY: all rtl venv layout extracted layout-png test pytest signoff demo clean
 
-all: rtl layout
+all: rtl extracted
 
 rtl: $(BUILD)/rtl/cal_fsm_cosim.vvp
 
@@ -29,6 +29,14 @@ $(BUILD)/layout/%.gds: layout/%.tcl
 	$(MAGIC) $< > $(BUILD)/layout/$*.log 2>&1 || { tail -20 $(BUILD)/layout/$*.log; exit 1; }
 	test -s $@ || { tail -20 $(BUILD)/layout/$*.log; echo "$@ was not written"; exit 1; }
 
+# Each block's own configuration extracts it, and the whole circuit simulates that netlist with
+# its parallel fingers merged, which is the same circuit in a tenth of the devices.
+extracted: $(LAYOUT_BLOCKS:%=$(BUILD)/extracted/%.reduced.spice)
+
+$(BUILD)/extracted/%.reduced.spice: $(BUILD)/layout/%.gds python/erdrive_layout/reduce.py
+	signoff extract signoff/$*.toml $*
+	PYTHONPATH=python python3 -m erdrive_layout.reduce $(BUILD)/extracted/$*.spice $@
+
 # pictures of the layouts for the documents, made with KLayout
 layout-png: layout
 	for block in $(LAYOUT_BLOCKS); do \
@@ -44,17 +52,17 @@ $(VENV)/installed: python/requirements.txt
 	$(VENV)/bin/python -m pip install --quiet -r python/requirements.txt
 	touch $@
 
-test: rtl venv layout pytest signoff
+test: rtl venv extracted pytest signoff
 
 pytest: venv
 	$(VENV)/bin/python -m pytest -q tests
 
 # every configuration runs whole; the pending list follows the verdicts
-signoff: rtl venv layout
+signoff: rtl venv extracted
 	for configuration in $(CONFIGURATIONS); do signoff run $$configuration || exit 1; done
 	cat signoff/pending
 
-demo: rtl venv
+demo: rtl venv extracted
 	signoff sim signoff/erdrive.toml whole --corner tt
 	$(VENV)/bin/python benches/plot_calibration.py $(DEMO_RUN) doc/calibration.png
 

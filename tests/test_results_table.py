@@ -12,10 +12,10 @@ def write(path, text):
 
 def test_known_table(tmp_path):
     values = write(tmp_path / "values.csv",
-                   "gain,tt,17.5,dB,extracted\ngain,ss_hot,14.25,dB,extracted\n"
+                   "gain,tt,17.5,dB,layout\ngain,ss_hot,14.25,dB,layout\n"
                    "cal_error,\"tt, 3sigma of 30 samples\",0.093,dB,schematic\n")
     table = read_values(values)
-    assert table["gain"]["ss_hot"] == (14.25, "dB", "extracted")
+    assert table["gain"]["ss_hot"] == (14.25, "dB", "layout")
     assert table["cal_error"]["tt"] == (0.093, "dB", "schematic")
     text = markdown(table, ["gain", "cal_error"])
     assert "| gain | dB | 17.5 E |  | 14.25 E |  |" in text

@@ -2,7 +2,7 @@ import csv
 from pathlib import Path
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")
-VIEWS = {"schematic": "S", "extracted": "E", "model": "M"}
+VIEWS = {"schematic": "S", "layout": "E", "model": "M"}
 
 
 def read_values(path):
