@@ -525,6 +525,47 @@ the pref and stack copies in common centroid about it. The extracted wiring capa
 0.5 LSB. The fault check of that run plants one bit 4 unit on the offset's lane of the array plan,
 and dac_dnl then fails.
 
+Extracted core with merged fingers
+   Magic's extraction gives every finger its own device, 1,051 devices in the three drawn
+   blocks against 62 instances in their schematics, and the whole bench at tt on that netlist had
+   simulated 378 ns of its 500 ns tone search after six minutes. The whole circuit therefore
+   simulates each block's extraction with its parallel fingers merged by
+   python/erdrive_layout/reduce.py, where areas and perimeters are averaged so that m times each
+   equals the fingers' sum, and every parasitic capacitor stays. The first reduction also merged
+   the gate resistors, and driver_gm fell from 17.99 to 15.82 mS at tt. ngspice ignores m on an
+   instance of the kit's fixed-width resistor res_high_po_5p73 inside a subcircuit, so twelve
+   parallel 8.4 ohm units simulated as one. The reduction now merges transistors only. Each
+   block's row then reads the same on the merged and on Magic's own netlist, in signoff run of
+   the block configuration with and without the merged netlist.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Row
+        - Netlist
+        - tt
+        - ss_cold
+        - ss_hot
+        - ff_cold
+      * - driver_gm (mS)
+        - Magic's, merged
+        - 17.9905, 17.9905
+        - 19.8512, 19.8512
+        - 14.0074, 14.0074
+        - 22.5168, 22.5168
+      * - dac_dnl (LSB)
+        - Magic's, merged
+        - 0.008529, 0.008529
+        - 0.005111, 0.005105
+        - 0.005846, 0.005845
+        - 0.001511, 0.001511
+      * - stack_alone_saturation (dBm)
+        - Magic's, merged
+        - 13.5776, 13.5776
+        - 13.1690, 13.1690
+        - 11.0167, 11.0167
+        - 15.2794, 15.2795
+
 Compression sweep
 -----------------
 
