@@ -1,6 +1,6 @@
 import pytest
 
-from erdrive_measure.results_table import markdown, read_values
+from erdrive_measure.results_table import markdown, read_limits, read_values
 
 HEADER = "row,where,value,unit,netlist\n"
 
@@ -13,13 +13,14 @@ def write(path, text):
 def test_known_table(tmp_path):
     values = write(tmp_path / "values.csv",
                    "gain,tt,17.5,dB,layout\ngain,ss_hot,14.25,dB,layout\n"
+                   "cal_error,\"tt, 3sigma of 30 samples\",-0.042,dB,schematic\n"
                    "cal_error,\"tt, 3sigma of 30 samples\",0.093,dB,schematic\n")
     table = read_values(values)
-    assert table["gain"]["ss_hot"] == (14.25, "dB", "layout")
-    assert table["cal_error"]["tt"] == (0.093, "dB", "schematic")
+    assert table["gain"]["ss_hot"] == ((14.25,), "dB", "layout")
+    assert table["cal_error"]["tt"] == ((-0.042, 0.093), "dB", "schematic")
     text = markdown(table, ["gain", "cal_error"])
     assert "| gain | dB | 17.5 E |  | 14.25 E |  |" in text
-    assert "| cal_error | dB | 0.093 S |  |  |  |" in text
+    assert "| cal_error | dB | -0.042, 0.093 S |  |  |  |" in text
 
 
 def test_corners_keep_their_columns_in_either_order(tmp_path):
@@ -55,3 +56,22 @@ def test_asking_for_an_absent_row_fails(tmp_path):
     table = read_values(write(tmp_path / "v.csv", "gain,tt,1,dB,schematic\n"))
     with pytest.raises(ValueError):
         markdown(table, ["power"])
+
+
+def test_limit_column(tmp_path):
+    table = read_values(write(tmp_path / "v.csv", "gain,tt,17.5,dB,layout\nstep,tt,6.02,dB,layout\n"))
+    config = tmp_path / "c.toml"
+    config.write_text('[[spec]]\nname = "gain"\nfigure = "g.db"\nmin = 10\n'
+                      '[[spec]]\nname = "step"\nfigure = "s.db"\nmin = 5.99\nmax = 6.05\n')
+    text = markdown(table, ["gain", "step"], read_limits([config]))
+    assert "| gain | dB | 17.5 E |  |  |  | at least 10 |" in text
+    assert "| step | dB | 6.02 E |  |  |  | at least 5.99, at most 6.05 |" in text
+
+
+def test_garbled_limits_fail(tmp_path):
+    config = tmp_path / "c.toml"
+    config.write_text("[[spec]\nname = ")
+    with pytest.raises(ValueError):
+        read_limits([config])
+    with pytest.raises(ValueError):
+        read_limits([tmp_path / "absent.toml"])

@@ -1,4 +1,5 @@
 import csv
+import tomllib
 from pathlib import Path
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")
@@ -6,10 +7,11 @@ VIEWS = {"schematic": "S", "layout": "E", "model": "M"}
 
 
 def read_values(path):
-    """Rows of a sign-off run's values.csv as {row: {corner: (value, unit, view)}}.
+    """Rows of a sign-off run's values.csv as {row: {corner: (values, unit, view)}}.
 
-    A mismatch sample's corner reads like 'tt, 3sigma of 30 samples'; its corner name is
-    kept. A missing file, a missing column or a value that is not a number fails.
+    A mismatch row's corner reads like 'tt, 3sigma of 30 samples' and has two lines, the
+    bounds below and above the mean, so every corner keeps its values in the file's order.
+    A missing file, a missing column or a value that is not a number fails.
     """
     path = Path(path)
     if not path.exists():
@@ -29,28 +31,64 @@ def read_values(path):
             view = line["netlist"].strip()
             if view not in VIEWS:
                 raise ValueError(f"{path}:{number}: unknown netlist {view!r}")
-            table.setdefault(line["row"], {})[corner] = (value, line["unit"], view)
+            corners = table.setdefault(line["row"], {})
+            values = corners[corner][0] if corner in corners else ()
+            corners[corner] = (values + (value,), line["unit"], view)
     if not table:
         raise ValueError(f"{path} holds no rows")
     return table
 
 
-def markdown(table, rows=None):
+def read_limits(paths):
+    """{row: 'at least A, at most B'} from the [[spec]] entries of configuration files.
+
+    A file that is missing or not TOML fails, and so does a row named twice with other bounds.
+    """
+    limits = {}
+    for path in paths:
+        path = Path(path)
+        if not path.exists():
+            raise ValueError(f"{path} is missing")
+        try:
+            data = tomllib.loads(path.read_text())
+        except tomllib.TOMLDecodeError as error:
+            raise ValueError(f"{path}: {error}") from None
+        for spec in data.get("spec", []):
+            words = []
+            if "min" in spec:
+                words.append(f"at least {spec['min']:g}")
+            if "max" in spec:
+                words.append(f"at most {spec['max']:g}")
+            text = ", ".join(words)
+            if spec["name"] in limits and limits[spec["name"]] != text:
+                raise ValueError(f"{path}: row {spec['name']} has two sets of bounds")
+            limits[spec["name"]] = text
+    return limits
+
+
+def markdown(table, rows=None, limits=None):
     """A markdown table of rows against the four corners, each figure marked with its view."""
     names = list(rows) if rows is not None else list(table)
     missing = [name for name in names if name not in table]
     if missing:
         raise ValueError(f"no figures for {', '.join(missing)}")
-    lines = ["| row | unit | " + " | ".join(CORNERS) + " |",
-             "|---|---|" + "---|" * len(CORNERS)]
+    head = "| row | unit | " + " | ".join(CORNERS) + " |"
+    rule = "|---|---|" + "---|" * len(CORNERS)
+    if limits is not None:
+        head += " limit |"
+        rule += "---|"
+    lines = [head, rule]
     for name in names:
         cells, units = [], set()
         for corner in CORNERS:
             if corner in table[name]:
-                value, unit, view = table[name][corner]
+                values, unit, view = table[name][corner]
                 units.add(unit)
-                cells.append(f"{value:.4g} {VIEWS[view]}")
+                cells.append(", ".join(f"{value:.4g}" for value in values) + f" {VIEWS[view]}")
             else:
                 cells.append("")
-        lines.append(f"| {name} | {' '.join(sorted(u for u in units if u))} | " + " | ".join(cells) + " |")
+        line = f"| {name} | {' '.join(sorted(u for u in units if u))} | " + " | ".join(cells) + " |"
+        if limits is not None:
+            line += f" {limits.get(name, '')} |"
+        lines.append(line)
     return "\n".join(lines) + "\n"
