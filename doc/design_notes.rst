@@ -381,6 +381,82 @@ Bias disturbed by the large drive
    0.02 dB.
 
 
+Crossed corners
+---------------
+
+Outside the sign-off, each block's shortest bench and the whole bench ran once on the
+schematic at six crossings of the specification's ranges, listed in benches/crossed_corners.toml
+and run with ``signoff sim benches/crossed_corners.toml BENCH --corner ...``. The detector bench
+ran its nominal sample only (``--samples 0``). Every row that these benches print was met at
+every crossing, so no crossing needed a repair or a row of its own. The tightest figures are the
+stack's saturated power at fs_hot_low and vb1 settling at ff_hot_low_rhigh.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Process, supply, temperature, passives
+     - Flatness after calibration (dB), code
+     - Stack saturation (dBm)
+     - vb1 settling 8 to 4 (ns)
+     - Bias start-up (ns)
+     - Detector error, nominal (dB)
+     - Comparator decision (ns)
+   * - ss_cold_high
+     - ss, 1.98 V, -40 C, high
+     - 0.030, 14
+     - 15.23
+     - 24.6
+     - 102.9
+     - +0.023
+     - 2.04
+   * - ff_hot_low
+     - ff, 1.62 V, 125 C, low
+     - 0.038, 10
+     - 11.36
+     - 31.4
+     - 83.3
+     - +0.021
+     - 2.19
+   * - ff_hot_low_rhigh
+     - ff, 1.62 V, 125 C, high
+     - 0.053, 12
+     - 11.63
+     - 39.1
+     - 117.1
+     - +0.025
+     - 2.11
+   * - ss_cold_rlow
+     - ss, 1.62 V, -40 C, low
+     - 0.011, 14
+     - 12.97
+     - 21.0
+     - 77.4
+     - +0.025
+     - 5.71
+   * - sf_cold_high
+     - sf, 1.98 V, -40 C, typical
+     - 0.026, 12
+     - 15.43
+     - 22.1
+     - 79.2
+     - +0.018
+     - 2.27
+   * - fs_hot_low
+     - fs, 1.62 V, 125 C, typical
+     - 0.080, 16
+     - 10.76
+     - 34.3
+     - 109.3
+     - +0.025
+     - 2.21
+
+At the same crossings the stability bench gave K of at least 493 and abs(delta) of at most
+0.960, the vb1 loop a phase margin of at least 108 degrees, the detector_slope bench a slope of
+at least 50.9 mV/dB and settling within 33.9 ns, and the comparator a latch-to-cmp time of at
+most 9.8 ns.
+
+
 Layout
 ------
 
