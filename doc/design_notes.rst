@@ -687,10 +687,73 @@ that it has and the reason. ``make sweep`` then still writes both files, and fai
 The corners default to all four, and ``make sweep SWEEP_CORNERS="ss_cold ss_hot"`` runs a
 subset. Each code takes about 3.3 minutes of CPU time.
 
+Results
+~~~~~~~
+
+The committed doc/sweep.csv and doc/sweep.png were made by ``make sweep`` at commit a076a5a,
+which ran ``signoff sim signoff/erdrive.toml sweep --schematic --corner
+tt,ss_cold,ss_hot,ff_cold -j 4 -D sweep_codes=0-31`` into
+build/signoff/erdrive.sim.sweep/spec/sweep/. The sweep simulates the schematics, and the drawn
+blocks' schematics carry no wire loads because their extraction replaces them in the sign-off.
+All 128 codes gave every figure, in 100 minutes of wall time on four cores.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 17 17 17 17
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+   * - ss_db at code 0, at code 31 (dB)
+     - 12.42, 21.50
+     - 14.57, 23.65
+     - 7.28, 17.36
+     - 16.14, 24.28
+   * - flat6_db at code 0, at code 31 (dB)
+     - +0.90, -0.20
+     - +0.93, -0.21
+     - +1.77, -0.29
+     - +0.38, -0.17
+   * - flatness crossing, between codes
+     - 15 and 16
+     - 14 and 15
+     - 18 and 19
+     - 9 and 10
+   * - dev6_db, dev8_db at the lower code of the crossing (dB)
+     - +0.015, -0.101
+     - +0.087, -0.099
+     - +0.133, -0.321
+     - +0.022, -0.084
+   * - step6_db at the crossing (dB)
+     - -0.030
+     - -0.034
+     - -0.050
+     - -0.027
+   * - codes whose step6_db exceeds 0.08 dB in size
+     - 0 to 5
+     - 0 to 6
+     - 0 to 12
+     - 0 to 1
+   * - largest ss_repeat_db in size (dB)
+     - 0.0003
+     - 0.0004
+     - 0.0025
+     - 0.0000
+
+The flatness that the calibration compares now falls through zero inside the range at every
+corner, between codes 9 and 19, so the search has at least 9 codes of margin to either end. At
+the crossing the code step is at most 0.050 dB, inside the 0.08 dB budget, and the deviations
+at +6 and +8 dBm lie well inside the specification's 0.5 and 1 dB. The large steps sit at the
+low codes, which the search passes only at its first trials. With the bias cascoded and the
+stack biased from vpa, the small-signal gain repeated at the end of each ladder agrees with the
+first within 0.003 dB at every code.
+
 First-cut results
 ~~~~~~~~~~~~~~~~~
 
-The committed doc/sweep.csv and doc/sweep.png cover ss_cold and ss_hot only. They were made by
+The first cut's sweep covered ss_cold and ss_hot only. It was made by
 ``make sweep SWEEP_CORNERS="ss_cold ss_hot"`` at commit fd00a7b, which ran
 ``signoff sim signoff/erdrive.toml sweep --corner ss_cold,ss_hot -j 4 -D sweep_codes=0-31`` on
 the schematic into build/signoff/erdrive.sim.sweep/spec/sweep/ss_cold and ss_hot. The run took
