@@ -67,7 +67,7 @@ demo: rtl venv extracted
 	$(VENV)/bin/python benches/plot_calibration.py $(DEMO_RUN) doc/calibration.png
 
 # The sweep is not part of make test. Each corner runs one simulation at a time, for about
-# 105 CPU minutes. It simulates the schematic netlists, and the sign-off run covers the extracted
+# 65 CPU minutes. It simulates the schematic netlists, and the sign-off run covers the extracted
 # core at the calibrated code. The CSV and plot are written even when a code fails, and the target
 # then fails.
 SWEEP_CORNERS := tt ss_cold ss_hot ff_cold

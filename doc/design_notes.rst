@@ -685,7 +685,7 @@ corner and code, and plotted in doc/sweep.png.
 A code whose runs fail, or whose ladder does not reach +8 dBm, keeps its row with the figures
 that it has and the reason. ``make sweep`` then still writes both files, and fails afterwards.
 The corners default to all four, and ``make sweep SWEEP_CORNERS="ss_cold ss_hot"`` runs a
-subset. Each code takes about 3.3 minutes of CPU time.
+subset. Each code takes about 2 minutes of CPU time.
 
 Results
 ~~~~~~~
@@ -695,7 +695,7 @@ which ran ``signoff sim signoff/erdrive.toml sweep --schematic --corner
 tt,ss_cold,ss_hot,ff_cold -j 4 -D sweep_codes=0-31`` into
 build/signoff/erdrive.sim.sweep/spec/sweep/. The sweep simulates the schematics, and the drawn
 blocks' schematics carry no wire loads because their extraction replaces them in the sign-off.
-All 128 codes gave every figure, in 100 minutes of wall time on four cores.
+All 128 codes gave every figure, in 64 minutes of wall time on four cores.
 
 .. list-table::
    :header-rows: 1

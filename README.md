@@ -63,7 +63,7 @@ SWEEP_TEXT
 | `make demo` | runs the whole circuit at the typical corner, prints the tone, the chosen code, the calibration time and the flatness, and writes doc/calibration.png |
 | `make layout`, `make extracted` | write build/layout/BLOCK.gds for the three drawn blocks, and their extracted and merged netlists in build/extracted/ |
 | `make layout-png` | draws doc/BLOCK_layout.png with KLayout |
-| `make sweep` | the 32-code compression sweep at the four corners into doc/sweep.csv and doc/sweep.png (about two hours on four cores, not part of make test) |
+| `make sweep` | the 32-code compression sweep at the four corners into doc/sweep.csv and doc/sweep.png (about 65 minutes on four cores, not part of make test) |
 | `make source-match` | the whole circuit driven from a source of 15 dB return loss on either side of 50 ohm, at tt and ss_hot (not part of make test) |
 
 Each target builds what it needs, including the Python environment in build/venv from python/requirements.txt. `bash .ci/run` is what CI runs on a clean clone: it installs the system packages and then runs `make test`.
