@@ -642,6 +642,17 @@ Extracted core with merged fingers
         - 11.0167, 11.0167
         - 15.2794, 15.2795
 
+Driver: vb1 settling on the extracted core
+   The first sign-off run on the drawn core gave vb1_settling_8to4 40.13 ns at ss_hot against
+   40 ns, where the schematic had given 38.23 ns. Taking each block's parasitic capacitors out
+   of the extracted netlist in turn showed the driver's to cost 1.9 ns and the other blocks'
+   under 0.05 ns. The extraction adds 1.43 pF between each pad and its gate node, the plate
+   fringe of the 17 coupling units, which the kit's area-only MIM model leaves out, so vb1 had
+   4.6% more coupling capacitance to charge. The coupling is now 16 units a side (29.1 pF), one
+   fewer in the top row, and the extraction gives 1.35 pF of fringe, 30.4 pF in all.
+   vb1_settling_8to4 reads 37.70 ns at ss_hot on the extracted core, and driver_gm 18.01 mS at
+   tt. Both rule checks and LVS pass.
+
 Compression sweep
 -----------------
 

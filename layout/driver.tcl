@@ -53,7 +53,7 @@ proc port_label {name layer x1 y1 x2 y2} {
 # device cells
 set unit [generate sky130_fd_pr__nfet_01v8 w 5 l 0.15 nf 2 guard 0 viasrc 0]
 set coupling_rows [generate sky130_fd_pr__cap_mim_m3_1 w 30 l 30 nx 6 ny 2]
-set coupling_top [generate sky130_fd_pr__cap_mim_m3_1 w 30 l 30 nx 5 ny 1]
+set coupling_top [generate sky130_fd_pr__cap_mim_m3_1 w 30 l 30 nx 4 ny 1]
 set decoupling [generate sky130_fd_pr__cap_mim_m3_1 w 15 l 15]
 set gate_resistor [generate sky130_fd_pr__res_high_po_5p73 w 5.73 l 0.51 nx 12 guard 0]
 set termination [generate sky130_fd_pr__res_high_po_5p73 w 5.73 l 2.3 nx 4 guard 0]
@@ -250,16 +250,16 @@ foreach side {1 -1} {
         srect $side m3 [expr {$xg - 0.6}] $cap_base_y [expr {$xg + 0.6}] $rows_top
     }
     srect $side m3 -98.58 [expr {$cap_base_y + 30.4}] 98.58 [expr {$cap_base_y + 31.6}]
-    srect $side m3 -82.05 $rows_top 82.05 [expr {$rows_top + 1.2}]
-    for {set k 0} {$k < 4} {incr k} {
-        set xg [expr {($k - 1.5) * $cap_pitch}]
+    srect $side m3 -65.52 $rows_top 65.52 [expr {$rows_top + 1.2}]
+    for {set k 0} {$k < 3} {incr k} {
+        set xg [expr {($k - 1) * $cap_pitch}]
         srect $side m3 [expr {$xg - 0.6}] $rows_top [expr {$xg + 0.6}] [expr {$rows_top + 31.6}]
     }
 
     # top plates
     # each top plate lies 0.73 um left of its unit's centre, beside the
     # bottom plate's contact
-    foreach yc $cap_row_y columns {6 6 5} {
+    foreach yc $cap_row_y columns {6 6 4} {
         for {set k 0} {$k < $columns} {incr k} {
             set xc [expr {($k - ($columns - 1) / 2.0) * $cap_pitch - 0.73}]
             srect $side via4 [expr {$xc - 13.0}] [expr {$yc - 3.0}] [expr {$xc + 13.0}] [expr {$yc + 3.0}]

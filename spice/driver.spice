@@ -1,8 +1,9 @@
 .subckt driver ap an gp gn dp dn vb1 vcas vss
 
-* pad coupling, 30.9 pF a side so the pad sees the gate tank and not a series reactance
-xcc_p ap gp sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=17
-xcc_n an gn sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=17
+* pad coupling, about 30.9 pF a side so the pad sees the gate tank and not a series reactance.
+* 16 units give 29.1 pF, and the extraction adds about 1.4 pF of plate fringe between the nets.
+xcc_p ap gp sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=16
+xcc_n an gn sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=16
 
 * 50 ohm terminations to the bias node set the input match
 xrt_p gp vb1 vss sky130_fd_pr__res_high_po w=5.73 l=2.3 m=4
