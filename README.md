@@ -53,7 +53,7 @@ The plot shows the bias code and the two held readings during the start-up calib
 
 ![compression sweep](doc/sweep.png)
 
-SWEEP_TEXT
+The compression sweep forces each of the 32 codes at each corner and measures the small-signal gain and the gain deviation at +6 and +8 dBm of output, on the schematic (`make sweep` at commit a076a5a, figures in doc/sweep.csv). The flatness that the calibration compares falls through zero between codes 15 and 16 at tt, 14 and 15 at ss_cold, 18 and 19 at ss_hot and 9 and 10 at ff_cold, and the code step there is at most 0.050 dB.
 
 ## Use
 
