@@ -46,7 +46,7 @@ Negative input resistance near 5 GHz
    with the transformer's leakage inductance at its drain gives a negative input resistance
    there. An 8.4 ohm res_high_po in series with each driver gate damps it, and the lowest K over
    every code, both attenuator states and all corners was 9.6 in the first cut's sign-off run.
-   The cascoded driver raised it to several hundred.
+   The cascoded driver raised it to 453 on the schematic and 115.5 on the drawn core (ff_cold).
 
 Stack replica ratio
    A narrower stack replica finger gave more idle current than a wider one, because of the
@@ -141,6 +141,8 @@ Input return loss against resistor spread
    0 dB state's spread to 81.7 to 117 ohm, but made the 6.02 dB state more capacitive (122 - j18
    ohm at ss_hot, 18.6 dB), so the switches were left as they were. With the first cut's trim,
    these are three attempts, and the rows stay open with the best figures of the sign-off run.
+   On the drawn core that run gives 17.0 and 18.0 dB at ss_hot in the two states and 19.7 dB at
+   ff_cold in the 6.02 dB state.
 
 Detector path
 -------------
@@ -455,6 +457,51 @@ At the same crossings the stability bench gave K of at least 493 and abs(delta) 
 0.960, the vb1 loop a phase margin of at least 108 degrees, the detector_slope bench a slope of
 at least 50.9 mV/dB and settling within 33.9 ns, and the comparator a latch-to-cmp time of at
 most 9.8 ns.
+
+
+Source of 15 dB return loss
+---------------------------
+
+``make source-match`` drives the whole circuit from a tone source whose resistance gives 15 dB of
+return loss against 50 ohm, on either side of it (71.6 and 34.9 ohm a side), at tt and ss_hot.
+It runs the bench whole_source of signoff/erdrive.toml with ``-D source_ohm``, and the
+calibration, tone correction and flatness are those of the whole bench. The figures below are
+from that target at commit 071519f, with the core extracted. The calibration holds its flatness
+from either source, and the chosen code differs from the matched source's by one to four codes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source, corner
+     - Chosen code
+     - Flatness after calibration (dB)
+     - Output at the tone (dBm)
+     - Calibrations
+   * - 50 ohm, tt (sign-off run)
+     - 19
+     - 0.047
+     - 6.006
+     - 2
+   * - 71.6 ohm, tt
+     - 23
+     - 0.030
+     - 6.183
+     - 3
+   * - 71.6 ohm, ss_hot
+     - 23
+     - 0.012
+     - 6.198
+     - 3
+   * - 34.9 ohm, tt
+     - 17
+     - 0.093
+     - 5.999
+     - 2
+   * - 34.9 ohm, ss_hot
+     - 20
+     - 0.118
+     - 6.190
+     - 3
 
 
 Layout

@@ -110,6 +110,14 @@ Findings on the plan
        yet.
 
 
+Findings R1 to R4, R6 and R9 were still open on the first cut. The repairs of the first cut's
+review closed them: R1 through F9, R2 through F13, R3 through F1 and F2, R4's settling through
+the detector's changes (detector_settling is met at every corner), R6 through the whole-circuit
+case of F3 and ``make source-match``, which keeps the flatness after calibration within 0.118 dB
+from sources of 71.6 and 34.9 ohm at tt and ss_hot (design notes, Source of 15 dB return loss),
+and R9's CPU time is given in the README. R6's return loss of 20 dB stays pending at ss_hot and
+ff_cold (F3).
+
 Summed detector-path error
 --------------------------
 
@@ -117,8 +125,9 @@ The plan allots 0.20 dB at 3 sigma to the detector path out of the 0.5 dB flatne
 +6 dBm. The detector bench measures the whole path at once. It drives the output stack and its
 match, so the direct and attenuated readings carry the output's own harmonics, and it measures
 the gain error of each trial at rf_out. Its mismatch statistic is therefore the sum of the
-terms below, which the block benches give one by one. The figures are from signoff sim runs of
-the schematic made on 2026-12-20, at typical with the worst corner in parentheses. The harmonic
+terms below, which the block benches give one by one. The block figures are from signoff sim runs
+of the schematic made on 2026-12-20, and the last two rows from the sign-off run on the drawn core
+named in the review of the first cut, at typical with the worst corner in parentheses. The harmonic
 term is the difference between the detector bench's nominal flip with the stack as source and
 with a pure sine of the same fundamentals.
 
@@ -163,16 +172,16 @@ with a pure sine of the same fundamentals.
      - 0.012 dB (0.020)
      - 0.05 dB
    * - whole path with 30-seed mismatch, mean - 3 sigma and mean + 3 sigma (detector)
-     - -0.023 and +0.080 dB
-     - 0.080 dB
+     - -0.037 and +0.098 dB
+     - 0.098 dB
      - 0.20 dB at 3 sigma
    * - the same at ss_cold, ss_hot and ff_cold (detector)
-     - -0.007 to +0.099, -0.046 to +0.134, -0.022 to +0.060 dB
-     - 0.134 dB
+     - -0.019 to +0.112, -0.059 to +0.157, -0.032 to +0.073 dB
+     - 0.157 dB
      - 0.20 dB at 3 sigma
 
-The worst corner, ss_hot, spends 0.134 dB of the 0.20 dB that the plan allots. Its mean of
-+0.044 dB is mostly the tap step and the harmonic term, and its sigma of 0.030 dB is mostly the
+The worst corner, ss_hot, spends 0.157 dB of the 0.20 dB that the plan allots. Its mean of
++0.049 dB is mostly the tap step and the harmonic term, and its sigma of 0.036 dB is mostly the
 comparator's trip point at the corner's lower slope. The means at every corner are positive,
 because the attenuated tap reads a little low and the direct output carries more second
 harmonic.
@@ -205,3 +214,235 @@ A second reading of the plan raised one case, which held.
        ss_cold, 3.17 at ss_hot, 2.36 at ff_cold (row latch_after_hold, at least 2 ns). Latch pin
        to cmp at 0.5 mV: 10.47 ns at ss_cold (row comparator_in_time, at most 20 ns).
 
+
+
+Review of the first cut
+-----------------------
+
+The first cut was reviewed on its schematic sign-off run, with the same method. Its findings
+are numbered F1 to F15. Each row names the fix and the run that shows it. Unless the row says
+otherwise, figures are from ``signoff run signoff/erdrive.toml`` of 2026-12-20 at commit 254680e,
+with driver, bias_dac and output_stack extracted from their layouts and the other blocks from
+their schematics, given as tt, ss_cold, ss_hot and ff_cold.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 30 23
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run, and what it gave
+   * - F1
+     - The search ended at code 31 at ss_cold and ss_hot, where ss_hot still gave +6.95 dBm after
+       its tone correction and ss_cold gave 0.616 dB at +6 dBm. The diode replica ran at a third
+       of the driver's current density, and by a different share at each corner.
+     - Blocks function_corners and gain_flat_6dbm.
+     - The driver and its replica are cascoded, so both drains sit at 0.3 to 0.4 V and the
+       replica sets the driver's current at every corner. The DAC range was centred on the
+       currents that the corners need, measured with the compression sweep's ladders. The row
+       calibrated_code holds the chosen code within 3 to 28.
+     - whole bench, chosen code: 19, 18, 21 and 16, with function_corners 0.047, 0.069,
+       0.081 and 0.011 dB. gain bench, step at the chosen code: 0.029, 0.033, 0.063 and
+       0.018 dB. The compression sweep puts the flatness crossing between codes 15 and 16,
+       14 and 15, 18 and 19, and 9 and 10 on the schematic.
+   * - F2
+     - The 32-code compression sweep over all corners did not exist, so the code range could not
+       be sized from measurements.
+     - Blocks the design of F1.
+     - ``make sweep`` writes doc/sweep.csv and doc/sweep.png through signoff's corners. It is not
+       part of CI.
+     - The first-cut sweep at ss_cold and ss_hot showed no flatness crossing below code 31.
+       ``make sweep`` at commit a076a5a measured all 128 codes of the four corners on the
+       schematic, with the crossing between codes 9 and 19 (design notes, Compression sweep).
+   * - F3
+     - The attenuator bench loaded the driver with stand-ins, so its step and return loss were
+       not the circuit's.
+     - Degrades the step and return-loss figures that the budget relies on.
+     - The gain bench measures the input step at the driver's input and the return loss at
+       rf_inp on the whole circuit at the calibrated code and the tone, and the stand-in bench
+       is gone. The return loss is bounded by the resistor corners (design notes, Input return
+       loss against resistor spread), and after three attempts it stays pending with its best
+       figure.
+     - gain bench: step 6.017, 6.009, 5.997 and 6.045 dB, return loss 26.4, 21.5, 17.0 and
+       23.4 dB in the 0 dB state and 25.8, 22.4, 18.0 and 19.7 dB in the 6.02 dB state,
+       pending at ss_hot and ff_cold.
+   * - F4
+     - The detector bench drove a pure sine, while the readings come from outputs of different
+       harmonic content.
+     - Degrades cal_error.
+     - The detector bench drives the output stack and its match from the stack's gate, so both
+       readings carry the output's own harmonics at 0 dBm and +6 dBm. The harmonic term, the
+       bench's flip with the stack as source against a pure sine of the same fundamentals, is
+       a line of the summed detector-path error below.
+     - detector bench: harmonic term +0.009 to +0.020 dB over the corners, under the 0.05 dB
+       above which it was to be reduced.
+   * - F5
+     - The detector bench's two levels were 6.007 dB apart, which put +0.014 dB into every
+       cal_error sample.
+     - Degrades cal_error.
+     - The bench measures each trial's gain error at rf_out from the two output amplitudes,
+       so zero error means exactly 6.02 dB between the outputs, whatever the drive levels.
+     - detector bench: the level ratio no longer enters cal_error. The tap step error is its
+       own term of the summed error below.
+   * - F6
+     - The stack replica was fed from a 1.8 V pfet with 0.39 V across it at ss_cold, so the stack
+       idled at 7.8 mA there, and the stack bench fed an ideal 100 uA.
+     - Degrades the stack's compression and gain at the slow corners.
+     - ib_stack comes from vpa through a g5v0d10v5 mirror with more than 1.5 V across its output.
+       The stack bench takes its bias from bias_dac, and the gain bench prints the stack's idle
+       current from the whole circuit.
+     - gain bench, stack_idle_ma: 9.18, 8.63, 8.74 and 9.63 mA.
+   * - F7
+     - The comparator bench cleared its flag when the offset search hit a rail, but no row read
+       it, and it ran at 0.55 V at every corner.
+     - A failed search passed unnoticed.
+     - An offset search that ends at a rail prints no offset figure, so its rows fail, and the
+       detector bench's trim search prints no figure when it ends without a 0.02 dB bracket.
+       The comparator bench first runs the detector at the tone through the tap's 6.02 dB
+       state and takes that corner's reading level.
+     - comparator bench at every corner: decision at 0.5 mV 2.23, 4.44, 2.84 and 1.78 ns,
+       latch pin to cmp 6.62, 10.83, 9.17 and 4.85 ns, every offset search inside its
+       range.
+   * - F8
+     - Each quarter of the transformer primary had Q = 15, so the whole primary had Q = 30.
+     - Overstated the gain and understated the loss.
+     - Each half now carries half the loss of the whole primary at Q = 15.
+     - An AC impedance of the primary alone gives Q = 15.0 at 915 MHz. Every run of the whole
+       circuit uses the corrected model.
+   * - F9
+     - vb1 settled in 65 to 96 ns against the 40 ns budget, driven by a diode replica of 3.4 mS
+       against 62 pF, and the bench took its final value too early and at too loose a tolerance.
+     - Blocks the settling budget and risks cal_choice.
+     - The replica is one and a half driver halves at one and a half times the driver current and
+       drives vb1 from its gate with at least 10.7 mS at code 0. The bench takes each final value
+       400 ns after its step and holds 0.05 mV. The replica's loop through its cascode is shown
+       stable by the vb1_loop bench, and the power-up of the bias by the row bias_startup.
+     - vb1_settling bench: 26.4, 26.0, 37.7 and 19.0 ns after code 8 to 4, and 24.8, 23.8,
+       36.0 and 17.6 ns after code 1 to 0, both at 0.05 mV. vb1_loop bench: phase margin at
+       least 112.2, 115.7, 108.9 and 115.9 degrees over codes 0, 16 and 31.
+   * - F10
+     - Device voltages were not checked. At ff_cold a driver drain reached 2.07 V on a 1.98 V
+       supply, and the stack's mid node carried 38% of the drain swing.
+     - Risks the devices' ratings.
+     - The cascode takes the primary's swing, the top gate's hold cap went from 0.85 to 0.42 pF,
+       and the gain bench prints every device's peak drain-source and drain-gate voltage and the
+       mid node's share at the ladder's top drive, each with a row at the kit's operating limits.
+     - gain bench: driver pair at most 0.52 V drain-source and 0.51 V drain-gate, cascodes
+       at most 1.71 and 1.08 V, stack devices at most 2.62 V drain-source and 1.87 V drain-
+       gate, mid node share 0.51, 0.44, 0.56 and 0.49.
+   * - F11
+     - The gain ladder's small-signal point came 170 ns after the supply ramp, before the bias had
+       settled.
+     - Could misstate gain_small_signal and every deviation.
+     - Each ladder waits for a bias-only run to settle, and repeats its small-signal point at the
+       end. The row gain_ladder_settled holds the difference to 0.02 dB.
+     - gain bench, ss_repeat_db: 0.0001, 0.0001, 0.0007 and 0.0000 dB.
+   * - F12
+     - Seven files included the standard cells from a fixed path to the kit.
+     - A clone failed where the kit lives elsewhere.
+     - The configuration includes the cells from $PDK_ROOT, and the command benches find them
+       there.
+     - Every run of CI.
+   * - F13
+     - The whole and gain benches corrected the tone once, so a working loop could read as a
+       failure and the flatness could be taken away from +6 dBm.
+     - Could fail function_corners falsely, or pass it at another level.
+     - The benches correct the tone and calibrate again until the output lies within 0.2 dB of
+       +6 dBm, at most three calibrations, print how many it took, and fail otherwise.
+     - whole bench, calibrations: 2, 2, 3 and 1 calibrations, each ending within 0.2 dB of +6 dBm.
+   * - F14
+     - Comments and documents disagreed with the netlist and the runs (the gate resistor's value,
+       the lowest K).
+     - Misleads a user of the IP.
+     - The driver's comment gives 8.4 ohm, the design notes give the first cut's K as 9.6, and the
+       comments of the changed blocks were checked against their operating points.
+     - Read against the netlists and the runs named here.
+   * - F15
+     - ``make demo`` and ``make test`` failed on a fresh machine because only .ci/run installed
+       the Python packages.
+     - A user could not run the README's commands.
+     - The Makefile builds build/venv from python/requirements.txt and runs every script with it,
+       and .ci/run calls ``make test``.
+     - ``make test`` on a clean clone in CI.
+
+
+Review of the changed bias plan
+-------------------------------
+
+The fixes of F1, F6, F9 and F10 changed the bias scheme, so the changed plan was reviewed
+before it was built by a reviewer who had no part in the change and got only the specification
+and the plan. Its findings are numbered V1 to V8.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 30 23
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run, and what it gave
+   * - V1
+     - The replica's cascode has 0.2 to 0.4 V across it and the driver's cascodes 1.2 to 1.7 V,
+       so by the cascodes' own drain-induced barrier lowering the driver runs up to 12.6% above
+       its share at ff_cold, which moves the needed codes down to 4.5 there.
+     - Breaks the code window at ff_cold.
+     - The needed codes were measured through the real replica and DAC, and the always-on units
+       went from 22 to 15 to centre them. Each code is about 0.6 of a unit per mV of offset
+       between replica and driver, so the 7 codes of margin at ff_cold cover several sigma.
+     - whole bench, chosen code: 19, 18, 21 and 16, with function_corners 0.047, 0.069,
+       0.081 and 0.011 dB.
+   * - V2
+     - A series switch that opens takes its unit from saturation to no voltage, and the charge
+       kicks the shared gate line, so the DAC current drifts between the two readings of a
+       trial.
+     - Blocks gain_flat_6dbm.
+     - Each weight is steered to vb1 or dumped to vss through a pair of pfet switches, so no
+       unit leaves saturation.
+     - whole and gain benches at every corner (function and cal_choice rows).
+   * - V3
+     - The vb1 budget left out the pad resistance behind the coupling caps, which makes the time
+       constant 6 to 7 ns at ss_hot rather than 5 ns.
+     - Low. The bench as planned would misjudge the margin.
+     - The budget is taken as 0.01 dB within 40 ns, and the vb1_settling bench drives the whole
+       circuit from 50 ohm sources, so the pad resistance is in the measurement.
+     - vb1_settling bench: 26.4, 26.0, 37.7 and 19.0 ns after code 8 to 4, and 24.8, 23.8,
+       36.0 and 17.6 ns after code 1 to 0, both at 0.05 mV.
+   * - V4
+     - The cascode costs up to 0.9 dB of gain, which the gain budget did not carry.
+     - Margin on gain_small_signal.
+     - None needed. The small-signal gain is measured with the cascodes.
+     - gain bench, small-signal gain: 17.73, 19.69, 14.17 and 19.83 dB.
+   * - V5
+     - The replica sits in bias_dac and the driver in its own block, so a ground offset or a
+       gradient between the two blocks moves the driver current, and no bench sees the path
+       between them.
+     - Margin on the code window and gain_flat_6dbm.
+     - No fix in the circuit, because the specification puts the replica in the bias DAC. The
+       code window keeps at least 6 codes of margin, and each block's layout brings its vss out
+       on wide metal so that the level above can join them at one point. The integration of the
+       two blocks is the next level's to check.
+     - Not covered by a bench. Listed in signoff/pending.
+   * - V6
+     - The low-voltage cascode connection is a feedback loop (replica gate, cascode, vb1), which
+       the plan said did not exist, and no bench showed its stability.
+     - Coverage of the rule that each feedback loop is shown stable.
+     - bias_dac brings the replica's gate out on its own pin, joined to vb1 in erdrive, so a bench
+       can break the loop there. The vb1_loop bench gives its phase margin at codes 0, 16 and 31.
+     - vb1_loop bench: phase margin at least 112.2, 115.7, 108.9 and 115.9 degrees over
+       codes 0, 16 and 31.
+   * - V7
+     - vcas and the DAC's gate line were charged by small currents, with no stated time from
+       power-up to the first reading.
+     - Low.
+     - vcas takes 140 uA and the stack bias 200 uA, and the row bias_startup holds the bias
+       settled within 150 ns of the supply ramp, ahead of the first reading 350 ns after it.
+     - vb1_settling bench, startup: 96.5, 113.0, 133.1 and 70.2 ns.
+   * - V8
+     - The cascode's pole adds AM-PM, estimated at 1.1 degrees at tt and 2.7 at ss_hot up to
+       +6 dBm.
+     - Low. Uses most of the 3 degree stretch row.
+     - The real-number model is to carry the phase in its tables.
+     - Not built yet (the model is pending).

@@ -75,3 +75,8 @@ def test_garbled_limits_fail(tmp_path):
         read_limits([config])
     with pytest.raises(ValueError):
         read_limits([tmp_path / "absent.toml"])
+
+
+def test_configured_extraction_reads_as_extracted(tmp_path):
+    table = read_values(write(tmp_path / "v.csv", "psat,tt,13.58,dBm,configured\n"))
+    assert "| psat | dBm | 13.58 E |" in markdown(table)

@@ -3,7 +3,7 @@ import tomllib
 from pathlib import Path
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")
-VIEWS = {"schematic": "S", "layout": "E", "model": "M"}
+VIEWS = {"schematic": "S", "layout": "E", "configured": "E", "model": "M"}
 
 
 def read_values(path):

@@ -35,7 +35,13 @@ cal_fsm (SystemVerilog) <-- cmp <-- comparator (StrongARM) <-- hold_a, hold_b <-
 
 Each drawn block is written by a Magic script in layout/ from the kit's device generators, and has its own configuration in signoff/ with one row that its bench must hold on the extracted block. The figures are from `signoff run` of each block's configuration on 2026-12-20, which passed the kit's KLayout rule deck, Magic's full rules and LVS for all three (SIGNOFF PASS).
 
-LAYOUT_TABLE
+| block | size (um) | area (um2) | extracted wiring capacitance (fF) | row of its own configuration | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|---|---|---|---|
+| driver | 228.5 x 216.2 | 49402 | 4236 | driver_gm, at least 11 mS | 18.01 | 19.88 | 14.03 | 22.53 |
+| bias_dac | 151.8 x 73.2 | 11112 | 1545 | dac_dnl, at most 0.5 LSB | 0.0085 | 0.0051 | 0.0058 | 0.0015 |
+| output_stack | 58.0 x 94.8 | 5499 | 504 | stack_alone_saturation, at least 10.5 dBm | 13.58 | 13.17 | 11.02 | 15.28 |
+
+The driver is one row of 404 fingers with the pair and cascode of each unit sharing a diffusion, in groups that run p n n p so both halves share a centroid, and its coupling capacitors and resistors mirrored about the row. The bias DAC's units sit in a point-symmetric array with a ring of dummies, beside one row of the replica and its cascode. The output stack's two devices are each one row of 18 fingers, the bottom one under the top one with the mid node between them, beside the vb2 decoupling and under the top gate's divider and hold cap. The bias DAC's configuration also plants a layout fault, one bit 4 unit drawn on the offset's lane, which its row catches.
 
 | driver | bias_dac | output_stack |
 |---|---|---|
@@ -45,7 +51,61 @@ Magic's extraction gives every finger its own device. The whole circuit simulate
 
 ## Results
 
-RESULTS_TEXT
+All figures below come from one run of `signoff run signoff/erdrive.toml` on 2026-12-20 at commit 254680e, the run that `make test` makes, with driver, bias_dac and output_stack extracted from their layouts (merged netlists in build/extracted/) and the other blocks from their schematics. A figure is marked E where every block of its bench was extracted and S where its bench also holds a block simulated from its schematic, as signoff reports it. The first rows are the specification's, from function_typical to power_total. The rows after them are the design's own budgets for its blocks, and the two rows of mismatch (cal_error and cal_error_corners) give the bounds at three sigma below and above the mean of 30 fixed-seed samples.
+
+| row | unit | tt | ss_cold | ss_hot | ff_cold | limit |
+|---|---|---|---|---|---|---|
+| function_typical | dB | 0.047 S |  |  |  | at most 0.5 |
+| function_corners | dB | 0.047 S | 0.069 S | 0.081 S | 0.011 S | at most 0.5 |
+| cal_time | ns | 975.4 S | 975.6 S | 975.5 S | 975.2 S | at most 1200 |
+| gain_small_signal | dB | 17.73 S | 19.69 S | 14.17 S | 19.83 S | at least 10 |
+| gain_flat_8dbm | dB | 0.01 S | 0.004 S | 0.178 S | 0.1 S | at most 1 |
+| gain_flat_6dbm | dB | 0.074 S | 0.141 S | 0.224 S | 0.002 S | at most 0.5 |
+| cal_choice | dB | 0.029 S | 0.033 S | 0.043 S | -0.014 S | at most 0.1 |
+| cal_error | dB | -0.03667, 0.0985 S |  |  |  | at least -0.3, at most 0.3 |
+| stability_k |  | 264.3 S | 224.5 S | 619.7 S | 115.5 S | at least 1 |
+| stability_delta |  | 0.9578 S | 0.9598 S | 0.9603 S | 0.9529 S | at most 1 |
+| power_total | mW | 44.32 S |  |  |  | at most 50 |
+| calibrated_code |  | 19 S | 18 S | 21 S | 16 S | at least 3, at most 28 |
+| code_step | dB | 0.029 S | 0.033 S | 0.063 S | 0.018 S | at most 0.08 |
+| gain_ladder_settled | dB | 0.0001 S | 0.0001 S | 0.0007 S | 0 S | at most 0.02 |
+| attenuator_step | dB | 6.017 S | 6.009 S | 5.997 S | 6.045 S | at least 5.99, at most 6.05 |
+| attenuator_return_loss_0db | dB | 26.38 S | 21.5 S | 16.97 S | 23.44 S | at least 20 |
+| attenuator_return_loss_6db | dB | 25.8 S | 22.42 S | 18 S | 19.71 S | at least 20 |
+| driver_drain_source | V | 0.4451 S | 0.428 S | 0.5153 S | 0.386 S | at most 1.95 |
+| driver_drain_gate | V | 0.4598 S | 0.5125 S | 0.4885 S | 0.4382 S | at most 1.95 |
+| cascode_drain_source | V | 1.516 S | 1.334 S | 1.374 S | 1.706 S | at most 1.95 |
+| cascode_drain_gate | V | 0.8776 S | 0.5968 S | 0.7332 S | 1.081 S | at most 1.95 |
+| stack_bottom_drain_source | V | 2.365 S | 1.936 S | 2.147 S | 2.624 S | at most 11 |
+| stack_bottom_drain_gate | V | 1.685 S | 1.172 S | 1.679 S | 1.868 S | at most 5.5 |
+| stack_top_drain_source | V | 2.506 S | 2.604 S | 2.347 S | 2.528 S | at most 11 |
+| stack_top_drain_gate | V | 1.34 S | 1.367 S | 1.237 S | 1.338 S | at most 5.5 |
+| stack_mid_share |  | 0.5079 S | 0.4374 S | 0.5568 S | 0.4876 S | at least 0.4, at most 0.6 |
+| tap_step | dB | 6.033 S | 6.042 S | 6.048 S | 6.021 S | at least 5.99, at most 6.05 |
+| tap_loading | dB | -0.08644 S | -0.082 S | -0.07696 S | -0.09923 S | at least -0.1 |
+| stack_saturation | dBm | 13.58 E | 13.17 E | 11.02 E | 15.28 E | at least 10.5 |
+| stack_compression | dB | 0.8673 E | 1.017 E | 1.829 E | 0.6559 E | at most 2.5 |
+| vb1_settling_8to4 | ns | 26.41 S | 26.03 S | 37.7 S | 18.95 S | at most 40 |
+| vb1_settling_1to0 | ns | 24.84 S | 23.81 S | 36 S | 17.56 S | at most 40 |
+| bias_startup | ns | 96.53 S | 113 S | 133.1 S | 70.24 S | at most 150 |
+| vb1_loop_phase_margin | deg | 112.2 S | 115.7 S | 108.9 S | 115.9 S | at least 60 |
+| detector_slope | mV/dB | 78.54 S | 84.48 S | 54.8 S | 106.4 S | at least 40 |
+| ripple_carrier_a | mV | 0.05822 S | 0.03776 S | 0.01673 S | 0.235 S | at most 0.5 |
+| ripple_carrier_b | mV | 0.05888 S | 0.03316 S | 0.01452 S | 0.2331 S | at most 0.5 |
+| ripple_harmonic_a | mV | 0.02314 S | 0.02331 S | 0.01644 S | 0.03407 S | at most 0.5 |
+| ripple_harmonic_b | mV | 0.03771 S | 0.02158 S | 0.03059 S | 0.01994 S | at most 0.5 |
+| detector_settling | ns | 24.04 S | 22.95 S | 31.69 S | 21.86 S | at most 40 |
+| hold_acquisition_a | ns | 14.21 S | 15.3 S | 12.02 S | 9.836 S | at most 20 |
+| hold_acquisition_b | ns | 14.21 S | 13.11 S | 13.11 S | 8.743 S | at most 20 |
+| hold_pedestal | mV | 0.0821 S | 0.2133 S | 0.0077 S | 0.2951 S | at least -0.5, at most 0.5 |
+| hold_droop_a | mV | 0.0005 S | 0.0005 S | 0.0015 S | 0.0003 S | at least -0.5, at most 0.5 |
+| hold_droop_b | mV | 0.0002 S | 0.0002 S | 0.001 S | 0.0002 S | at least -0.5, at most 0.5 |
+| comparator_decision | ns | 2.232 S | 4.441 S | 2.838 S | 1.776 S | at most 10 |
+| latch_after_hold | ns | 4.228 S | 6.119 S | 6.129 S | 2.939 S | at least 2 |
+| cal_error_corners | dB |  | -0.01929, 0.1115 S | -0.05937, 0.1567 S | -0.03204, 0.0727 S | at least -0.3, at most 0.3 |
+| comparator_in_time | ns | 6.617 S | 10.83 S | 9.168 S | 4.848 S | at most 20 |
+
+The run's verdict is SIGNOFF OPEN. Every row is met except the input return loss at ss_hot in both attenuator states and at ff_cold in the 6.02 dB state, which stay pending after three recorded attempts (doc/design_notes.rst, Input return loss against resistor spread), and the rows of the model, the logic's bench and its flow, which are not built yet. The chosen code lies between 16 and 21 at the four corners, and at six crossed corners of process, supply, temperature and passives the whole circuit calibrates to within 0.080 dB (doc/design_notes.rst, Crossed corners). From a source of 15 dB return loss on either side of 50 ohm the flatness after calibration stays within 0.118 dB at tt and ss_hot (`make source-match`).
 
 ![calibration at the typical corner](doc/calibration.png)
 
@@ -74,4 +134,18 @@ The project needs `signoff`, the project's sign-off command. Its last line is th
 
 ## CPU time
 
-CPU_TEXT
+The wall time of one run of each bench at each corner, taken from the run folders of the same sign-off run, with six runs sharing the machine's 8 cores. Each run is one ngspice thread.
+
+| bench | what it simulates | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|---|
+| whole | tone search, one to three calibrations | 617 s | 626 s | 886 s | 401 s |
+| gain | tone search, one to three calibrations, ladders at the chosen code and both neighbours | 986 s | 960 s | 1090 s | 649 s |
+| detector | one mismatch sample, trim search | 18 to 48 s a sample, 30 s on average, over the 120 samples of the four corners | | | |
+| stability | 64 S-parameter sweeps | 12 s | 12 s | 11 s | 26 s |
+| stack | one ladder | 25 s | 38 s | 25 s | 20 s |
+| vb1_settling | one transient | 55 s | 50 s | 46 s | 44 s |
+| vb1_loop | AC loop gain at three codes | 1 s | 1 s | 1 s | 1 s |
+| detector_slope | one transient | 60 s | 53 s | 61 s | 60 s |
+| comparator | offset search and timing transients | 60 s | 61 s | 59 s | 64 s |
+
+The spec check of that run took 1816 s of wall time with six cores (`-j 6`), most of it in the four gain benches and the 120 detector samples. The three block configurations take about a minute each.
