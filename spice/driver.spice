@@ -1,6 +1,6 @@
 .subckt driver ap an gp gn dp dn vb1 vcas vss
 
-* pad coupling, about 30.9 pF a side so the pad sees the gate tank and not a series reactance.
+* pad coupling, about 30.4 pF a side so the pad sees the gate tank and not a series reactance.
 * 16 units give 29.1 pF, and the extraction adds about 1.4 pF of plate fringe between the nets.
 xcc_p ap gp sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=16
 xcc_n an gn sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=16

@@ -9,7 +9,7 @@ The core (driver, bias_dac and output_stack) is drawn, and every row of the spec
 ```
             input_atten        driver                 interstage      output_stack     output_match
 rf_inp/n --[0/6.02 dB pi]--||--[CS pair + cascode]--[transformer]--[M1 + M2 stack]--[L, C]--+-- rf_out (50 ohm)
-              att_in     30.9 pF  | vb1  (15 nH coil and 50 ohm to vb1)       vpa   |
+              att_in     30.4 pF  | vb1  (15 nH coil and 50 ohm to vb1)       vpa   |
                                   |                                                  tap_atten [0/6.02 dB]
 iref --[bias_dac: steered 5-bit DAC into a cascoded replica of 1.5 driver halves]         | att_tap
               ^ code[4:0]         vcas, ib_stack (from vpa), ib_det                envelope_det
@@ -21,7 +21,7 @@ cal_fsm (SystemVerilog) <-- cmp <-- comparator (StrongARM) <-- hold_a, hold_b <-
 | block | file | role | view in the sign-off |
 |---|---|---|---|
 | input_atten | spice/input_atten.spice | differential res_high_po pi of 0 or 6.02 dB referenced to vss, both states through one identical series switch | schematic |
-| driver | spice/driver.spice | pseudo-differential nfet_01v8 pair, 100 x 5 um a side, under cascodes of the same size, with 8.4 ohm gate resistors, 30.9 pF MIM coupling and 50 ohm terminations to vb1 | extracted |
+| driver | spice/driver.spice | pseudo-differential nfet_01v8 pair, 100 x 5 um a side, under cascodes of the same size, with 8.4 ohm gate resistors, 29.1 pF MIM coupling (30.4 pF with the plate fringe that the extraction adds) and 50 ohm terminations to vb1 | extracted |
 | bias_dac | spice/bias_dac.spice | 15 always-on units and five binary weights of about 47 uA, each weight steered to vb1 or vss, into a cascoded replica of one and a half driver halves whose gate is vb1; the cascode bias vcas, the stack bias from vpa and the detector bias | extracted |
 | output_stack | spice/output_stack.spice | two 360 um nfet_g5v0d10v5 in series with gate resistors, top gate on a res_high_po divider with a 0.42 pF MIM hold cap, replica bias for the bottom gate | extracted |
 | tap_atten | spice/tap_atten.spice | series res_high_po coupling and a compensated 1.4 kohm pi of 0 or 6.02 dB | schematic |
@@ -41,7 +41,7 @@ Each drawn block is written by a Magic script in layout/ from the kit's device g
 | bias_dac | 151.8 x 73.2 | 11112 | 1545 | dac_dnl, at most 0.5 LSB | 0.0085 | 0.0051 | 0.0058 | 0.0015 |
 | output_stack | 58.0 x 94.8 | 5499 | 504 | stack_alone_saturation, at least 10.5 dBm | 13.58 | 13.17 | 11.02 | 15.28 |
 
-The driver is one row of 404 fingers with the pair and cascode of each unit sharing a diffusion, in groups that run p n n p so both halves share a centroid, and its coupling capacitors and resistors mirrored about the row. The bias DAC's units sit in a point-symmetric array with a ring of dummies, beside one row of the replica and its cascode. The output stack's two devices are each one row of 18 fingers, the bottom one under the top one with the mid node between them, beside the vb2 decoupling and under the top gate's divider and hold cap. The bias DAC's configuration also plants a layout fault, one bit 4 unit drawn on the offset's lane, which its row catches.
+The driver is one row of 404 nfet_01v8 fingers, four of them dummies, with the pair and cascode of each unit sharing a diffusion, in groups that run p n n p so both halves share a centroid, and its coupling capacitors and resistors mirrored about the row. The bias DAC's units sit in a point-symmetric array with a ring of dummies, beside one row of the replica and its cascode. The output stack's two devices are each one row of 18 fingers, the bottom one under the top one with the mid node between them, beside the vb2 decoupling and under the top gate's divider and hold cap. The bias DAC's configuration also plants a layout fault, one bit 4 unit drawn on the offset's lane, which its row catches.
 
 | driver | bias_dac | output_stack |
 |---|---|---|
