@@ -148,4 +148,4 @@ The wall time of one run of each bench at each corner, taken from the run folder
 | detector_slope | one transient | 60 s | 53 s | 61 s | 60 s |
 | comparator | offset search and timing transients | 60 s | 61 s | 59 s | 64 s |
 
-The spec check of that run took 1816 s of wall time with six cores (`-j 6`), most of it in the four gain benches and the 120 detector samples. The three block configurations take about a minute each.
+The spec check of that run took 1816 s of wall time with six cores (`-j 6`), most of it in the four gain benches and the 120 detector samples. The three block configurations take about a minute each. `bash .ci/run` on a clean clone at commit 9093d52 took 1602 s in all on the 8 cores, 1266 s of it in the spec check of signoff/erdrive.toml, and gave the same figures.
