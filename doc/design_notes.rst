@@ -387,7 +387,7 @@ Crossed corners
 ---------------
 
 Outside the sign-off, each block's shortest bench and the whole bench ran once on the
-schematic at six crossings of the specification's ranges, listed in benches/crossed_corners.toml
+schematic, on 2026-12-20 before the drawn blocks were merged in, at six crossings of the specification's ranges, listed in benches/crossed_corners.toml
 and run with ``signoff sim benches/crossed_corners.toml BENCH --corner ...``. The detector bench
 ran its nominal sample only (``--samples 0``). Every row that these benches print was met at
 every crossing, so no crossing needed a repair or a row of its own. The tightest figures are the
@@ -633,7 +633,10 @@ Driver: Gate resistors below Magic's poly resistor width
 
 The block measures 228.5 by 216.2 um (driver.area_um2 = 49402), its extracted wiring
 capacitance is 4.43 pF, most of it the 1.43 pF from each pad to its gate node over the
-coupling capacitors, and LVS matches with the dummies dropped.
+coupling capacitors, and LVS matches with the dummies dropped. The table and these figures are
+for 17 coupling units a side. With the 16 units of the current layout (Driver: vb1 settling on
+the extracted core), signoff run signoff/driver.toml at commit 254680e gives driver_gm 18.01,
+19.88, 14.03 and 22.53 mS at tt, ss_cold, ss_hot and ff_cold, and 4.24 pF of wiring capacitance.
 
 The bias DAC is one block of 11112 um2 (bias_dac.area_um2 in signoff run signoff/bias_dac.toml).
 Its 31 current units and the 5/0.5 reference diode form an array of five rows of 19 pfets
@@ -658,8 +661,9 @@ Extracted core with merged fingers
    the gate resistors, and driver_gm fell from 17.99 to 15.82 mS at tt. ngspice ignores m on an
    instance of the kit's fixed-width resistor res_high_po_5p73 inside a subcircuit, so twelve
    parallel 8.4 ohm units simulated as one. The reduction now merges transistors only. Each
-   block's row then reads the same on the merged and on Magic's own netlist, in signoff run of
-   the block configuration with and without the merged netlist.
+   block's row then reads the same on the merged and on Magic's own netlist, in ``signoff run
+   --only pex,spec`` at commit e668ea9 of each block's configuration and of a copy of it in build/
+   that names the merged netlist as its extraction. The driver then still had 17 coupling units.
 
    .. list-table::
       :header-rows: 1

@@ -33,7 +33,7 @@ cal_fsm (SystemVerilog) <-- cmp <-- comparator (StrongARM) <-- hold_a, hold_b <-
 
 ## Layout
 
-Each drawn block is written by a Magic script in layout/ from the kit's device generators, and has its own configuration in signoff/ with one row that its bench must hold on the extracted block. The figures are from `signoff run` of each block's configuration on 2026-12-20, which passed the kit's KLayout rule deck, Magic's full rules and LVS for all three (SIGNOFF PASS).
+Each drawn block is written by a Magic script in layout/ from the kit's device generators, and has its own configuration in signoff/ with one row that its bench must hold on the extracted block. The figures are from `signoff run` of each block's configuration on 2026-12-20 at commit 254680e, which passed the kit's KLayout rule deck, Magic's full rules and LVS for all three (SIGNOFF PASS).
 
 | block | size (um) | area (um2) | extracted wiring capacitance (fF) | row of its own configuration | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|---|---|---|
