@@ -61,6 +61,14 @@ def test_resistors_and_capacitors_pass_unchanged():
     assert reduce_lines(source) == source
 
 
+def test_each_subcircuit_keeps_its_own_devices():
+    finger = "X0 d g s b sky130_fd_pr__nfet_01v8 w=5 l=0.15"
+    lines = reduce_lines([".subckt one d g s b", finger, ".ends one",
+                          ".subckt two d g s b", finger, finger, ".ends two"])
+    counts = [device[-1] for device in devices(lines)]
+    assert counts == ["m=1", "m=2"]
+
+
 def test_scale_suffixes():
     assert parse_number("1.11922k") == pytest.approx(1119.22)
     assert parse_number("3meg") == pytest.approx(3e6)

@@ -73,10 +73,11 @@ def reduce_lines(lines):
             output.append(("text", raw.rstrip("\n")))
         elif lower.startswith(".subckt"):
             in_subcircuit = True
+            groups, order = {}, []
             output.append(("text", line))
         elif lower.startswith(".ends"):
             for key in order:
-                output.append(("device", key))
+                output.append(("device", (key, groups[key])))
             order = []
             in_subcircuit = False
             output.append(("text", line))
@@ -111,8 +112,7 @@ def reduce_lines(lines):
         if kind == "text":
             text.append(item)
             continue
-        model, nodes, parameters = item
-        group = groups[item]
+        (model, nodes, parameters), group = item
         count = group["count"]
         fields = [group["name"], *nodes, model]
         fields += [f"{key}={value:.6g}" for key, value in parameters]
