@@ -38,10 +38,9 @@ class BenchError(RuntimeError):
 # The co-simulation shim ivlng.so can lose a wake-up between ngspice and its Icarus thread
 # at the start of a run, and both then wait forever with no CPU time spent. A run that gains
 # no CPU time over STALL_POLLS polls is killed and started again, at most HANG_RETRIES times.
-# With eight runs starting together up to half of the starts hung, so the retries are many.
-STALL_POLLS = 10
+STALL_POLLS = 30
 POLL_SECONDS = 1.0
-HANG_RETRIES = 8
+HANG_RETRIES = 2
 
 
 def cpu_ticks(pid):

@@ -303,16 +303,12 @@ Co-simulation hanging at its start
    In a clean-clone run of .ci/run, two of the eight whole and gain runs that started together
    stopped at time zero of their first transient and used no CPU time for minutes. A debugger
    showed ngspice waiting in cr_yield_to_sim and the Icarus thread in run_vvp of ivlng.so, each
-   on its own condition under one mutex, so one wake-up had been lost between them. The shim's
-   pthread hand-over waits on its conditions without a predicate, so a spurious or early wake-up
-   is enough. The other six ran on. Until then the benches had run ngspice with a 3000 s
-   time-out, which would have failed the run. benches/erdrive_run.py now polls each ngspice
-   run's CPU time once a second, kills a run that has gained none in 10 polls, which a working
-   simulation never does, and starts it again. Two restarts were not enough: in the next clean
-   run one deck hung three times in a row, and eight copies of one deck started together hung
-   in one to four cases out of eight in each of four trials. A run is now started at most nine
-   times, and a ninth hang fails the bench. The runs are deterministic, so a repeated run gives
-   the figures that the first would have given.
+   on its own condition under one mutex, so one wake-up had been lost between them. The other
+   six ran on. Until then the benches had run ngspice with a 3000 s time-out, which would have
+   failed the run. benches/erdrive_run.py now polls each ngspice run's CPU time once a second,
+   kills a run that has gained none in 30 polls, which a working simulation never does, and
+   starts it again, at most twice. A third hang fails the bench. The runs are deterministic, so
+   a repeated run gives the figures that the first would have given.
 
 Icarus time reversal
    ngspice rejects analog steps at clock edges after the logic has advanced, and the Icarus shim
