@@ -2,7 +2,6 @@ import os
 import re
 import subprocess
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
@@ -33,46 +32,6 @@ SPICE_INIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
 
 class BenchError(RuntimeError):
     pass
-
-
-# The co-simulation shim ivlng.so can lose a wake-up between ngspice and its Icarus thread
-# at the start of a run, and both then wait forever with no CPU time spent. A run that gains
-# no CPU time over STALL_POLLS polls is killed and started again, at most HANG_RETRIES times.
-STALL_POLLS = 30
-POLL_SECONDS = 1.0
-HANG_RETRIES = 2
-
-
-def cpu_ticks(pid):
-    """User and system clock ticks that a process has used, from /proc."""
-    fields = Path(f"/proc/{pid}/stat").read_text().rsplit(")", 1)[1].split()
-    return int(fields[11]) + int(fields[12])
-
-
-def run_watched(command, folder, log, stall_polls=STALL_POLLS, poll_seconds=POLL_SECONDS,
-                retries=HANG_RETRIES):
-    """Run a simulator command into log, starting it again when it hangs; return its exit code."""
-    for attempt in range(retries + 1):
-        with open(log, "w") as handle:
-            process = subprocess.Popen(command, cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
-            idle, last = 0, None
-            while process.poll() is None:
-                time.sleep(poll_seconds)
-                try:
-                    ticks = cpu_ticks(process.pid)
-                except (OSError, IndexError, ValueError):
-                    continue
-                idle = idle + 1 if ticks == last else 0
-                last = ticks
-                if idle >= stall_polls:
-                    process.kill()
-                    process.wait()
-                    break
-            else:
-                return process.returncode
-        print(f"{Path(command[-1]).name}: no progress in {stall_polls} polls, run "
-              f"{attempt + 1} of {retries + 1} killed", file=sys.stderr)
-    raise BenchError(f"{' '.join(command)} hung in all {retries + 1} runs, see {log}")
 
 
 def environment():
@@ -179,9 +138,11 @@ def run_deck(env, name, body, analysis, vectors, with_logic):
         ".end\n")
     deck.write_text(text)
     (folder / ".spiceinit").write_text(SPICE_INIT)
-    returncode = run_watched(["ngspice", "-b", deck.name], folder, log)
-    if returncode != 0:
-        raise BenchError(f"ngspice failed on {deck} (exit {returncode}), see {log}")
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle,
+                                stderr=subprocess.STDOUT, timeout=3000)
+    if result.returncode != 0:
+        raise BenchError(f"ngspice failed on {deck} (exit {result.returncode}), see {log}")
     # Icarus cannot step back in time, so each rejected analog step at a clock edge
     # is reported as a time reversal of a few ps and the logic keeps its own time.
     failures = [line for line in log.read_text().splitlines()

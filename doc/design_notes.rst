@@ -299,17 +299,6 @@ Second run of a co-simulation
    A second transient in one ngspice session with d_cosim hung. The whole and gain benches are
    therefore commands that start one ngspice process for each simulation.
 
-Co-simulation hanging at its start
-   In a clean-clone run of .ci/run, two of the eight whole and gain runs that started together
-   stopped at time zero of their first transient and used no CPU time for minutes. A debugger
-   showed ngspice waiting in cr_yield_to_sim and the Icarus thread in run_vvp of ivlng.so, each
-   on its own condition under one mutex, so one wake-up had been lost between them. The other
-   six ran on. Until then the benches had run ngspice with a 3000 s time-out, which would have
-   failed the run. benches/erdrive_run.py now polls each ngspice run's CPU time once a second,
-   kills a run that has gained none in 30 polls, which a working simulation never does, and
-   starts it again, at most twice. A third hang fails the bench. The runs are deterministic, so
-   a repeated run gives the figures that the first would have given.
-
 Icarus time reversal
    ngspice rejects analog steps at clock edges after the logic has advanced, and the Icarus shim
    reports each as a time reversal of a few picoseconds and keeps its own time. The benches list

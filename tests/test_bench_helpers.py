@@ -147,28 +147,3 @@ def test_start_up_fails_when_the_output_does_not_land(monkeypatch):
     with pytest.raises(erdrive_run.BenchError, match="3 calibrations"):
         whole.start_up({})
     assert len(tones) == 3
-
-
-def test_watched_run_returns_the_exit_code(tmp_path):
-    command = [sys.executable, "-c", "print('done'); raise SystemExit(3)"]
-    assert erdrive_run.run_watched(command, tmp_path, tmp_path / "run.log", 3, 0.05) == 3
-    assert "done" in (tmp_path / "run.log").read_text()
-
-
-def test_watched_run_lets_a_busy_run_finish(tmp_path):
-    command = [sys.executable, "-c", "total = sum(range(3 * 10 ** 7))"]
-    assert erdrive_run.run_watched(command, tmp_path, tmp_path / "run.log", 3, 0.1) == 0
-
-
-def test_watched_run_starts_a_hung_run_again(tmp_path):
-    script = ("import os, time\n"
-              "if not os.path.exists('marker'):\n"
-              "    open('marker', 'w').close()\n"
-              "    time.sleep(60)\n")
-    command = [sys.executable, "-c", script]
-    assert erdrive_run.run_watched(command, tmp_path, tmp_path / "run.log", 3, 0.1) == 0
-
-
-def test_watched_run_fails_when_every_run_hangs(tmp_path):
-    with pytest.raises(erdrive_run.BenchError):
-        erdrive_run.run_watched(["sleep", "60"], tmp_path, tmp_path / "run.log", 3, 0.1, retries=1)
