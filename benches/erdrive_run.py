@@ -1,5 +1,6 @@
 import os
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -110,8 +111,11 @@ def run_deck(env, name, body, analysis, vectors, with_logic):
     if with_logic:
         if not LOGIC_IMAGE.exists():
             raise BenchError(f"{LOGIC_IMAGE} is missing: run make rtl")
+        # ngspice lowercases the deck, sim_args included, so Icarus gets the image by a
+        # lower-case name in the run folder, where ngspice starts.
+        shutil.copyfile(LOGIC_IMAGE, folder / LOGIC_IMAGE.name.lower())
         logic = (
-            f".model cal_logic d_cosim(simulation=\"ivlng\" sim_args=[\"{LOGIC_IMAGE}\"] delay=10p)\n"
+            f".model cal_logic d_cosim(simulation=\"ivlng\" sim_args=[\"{LOGIC_IMAGE.name.lower()}\"] delay=10p)\n"
             f".include {ROOT}/benches/erdrive_logic.cir\n")
     try:
         header = Path(env["header"]).read_text()
@@ -143,9 +147,14 @@ def run_deck(env, name, body, analysis, vectors, with_logic):
                                 stderr=subprocess.STDOUT, timeout=3000)
     if result.returncode != 0:
         raise BenchError(f"ngspice failed on {deck} (exit {result.returncode}), see {log}")
+    output = log.read_text()
+    unloaded = [line for line in output.splitlines()
+                if "co-simulator" in line or "Unable to open input file" in line]
+    if with_logic and unloaded:
+        raise BenchError(f"the logic did not load in {log}: {unloaded[0].strip()}")
     # Icarus cannot step back in time, so each rejected analog step at a clock edge
     # is reported as a time reversal of a few ps and the logic keeps its own time.
-    failures = [line for line in log.read_text().splitlines()
+    failures = [line for line in output.splitlines()
                 if "error" in line.lower() and "time reversal" not in line.lower()]
     if failures:
         raise BenchError(f"ngspice reported an error in {log}: {failures[0]}")

@@ -299,6 +299,16 @@ Second run of a co-simulation
    A second transient in one ngspice session with d_cosim hung. The whole and gain benches are
    therefore commands that start one ngspice process for each simulation.
 
+Logic image in a folder with capitals
+   In clean clones made with mktemp, whose folder names hold capitals, the whole and gain runs
+   either stopped at time zero with no CPU time spent or ran on with done never rising. ngspice
+   lowercases the deck, and with it the path to the Icarus image in sim_args, so Icarus could not
+   open the image. The shim then reported no ports ("mismatched XSPICE/co-simulator input counts:
+   3/0"), and its two threads sometimes waited on each other forever. Clones whose paths were all
+   lower case had passed. The benches now copy the image into each run folder under a lower-case
+   name and give that name alone, and a run whose log shows the image unopened or the port
+   counts mismatched fails at once.
+
 Icarus time reversal
    ngspice rejects analog steps at clock edges after the logic has advanced, and the Icarus shim
    reports each as a time reversal of a few picoseconds and keeps its own time. The benches list
