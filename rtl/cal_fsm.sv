@@ -11,7 +11,8 @@ module cal_fsm (
     output logic       sample_b,
     output logic       latch,
     output logic       det_en,
-    output logic       done
+    output logic       done,
+    output logic       code_at_limit
 );
 
   typedef enum logic [2:0] {
@@ -68,6 +69,7 @@ module cal_fsm (
       latch     <= 1'b0;
       det_en    <= 1'b0;
       done      <= 1'b0;
+      code_at_limit <= 1'b0;
     end else begin
       state     <= state_next;
       if (state == TRIAL_C) trial_bit <= trial_bit >> 1;
@@ -78,6 +80,9 @@ module cal_fsm (
       latch     <= (state_next == TRIAL_C);
       det_en    <= (state_next != IDLE) && (state_next != FINISHED);
       done      <= (state_next == FINISHED);
+      // The search ends at code 0 or 31 only when all five decisions went the
+      // same way, which a usable tone never gives.
+      code_at_limit <= (state_next == FINISHED) && ((code == 5'd0) || (code == 5'd31));
     end
 
   // The code is updated at the falling edge in the middle of cycle C, so

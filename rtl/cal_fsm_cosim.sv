@@ -28,7 +28,9 @@ module cal_fsm_cosim (
       .sample_b(out_vec[8]),
       .latch   (out_vec[9]),
       .det_en  (out_vec[10]),
-      .done    (out_vec[11])
+      .done    (out_vec[11]),
+      // the flag goes to the system's logic, and no analog block takes it
+      .code_at_limit()
   );
 
 endmodule

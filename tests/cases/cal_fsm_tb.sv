@@ -24,6 +24,7 @@ module cal_fsm_tb;
   logic       latch;
   logic       det_en;
   logic       done;
+  logic       code_at_limit;
 
   int passed = 0;
   int failed = 0;
@@ -65,15 +66,18 @@ module cal_fsm_tb;
     end
   endfunction
 
+  // code_at_limit is expected with done at code 0 or 31 and low everywhere else
   task automatic check(string what, logic [4:0] want_code, logic [6:0] want_levels);
-    logic [11:0] got;
-    logic [11:0] want;
-    got  = {code, att_in, att_tap, sample_a, sample_b, latch, det_en, done};
-    want = {want_code, want_levels};
+    logic [12:0] got;
+    logic [12:0] want;
+    logic        want_limit;
+    want_limit = want_levels[0] && (want_code == 5'd0 || want_code == 5'd31);
+    got  = {code, att_in, att_tap, sample_a, sample_b, latch, det_en, done, code_at_limit};
+    want = {want_code, want_levels, want_limit};
     if ($isunknown(got)) unknown_outputs++;
     record(what, got === want,
-           $sformatf("code %b levels %b, expected code %b levels %b",
-                     got[11:7], got[6:0], want[11:7], want[6:0]));
+           $sformatf("code %b levels %b limit %b, expected code %b levels %b limit %b",
+                     got[12:8], got[7:1], got[0], want[12:8], want[7:1], want[0]));
   endtask
 
   // reset assertion away from any clock edge, held for three cycles
