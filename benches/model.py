@@ -1,0 +1,534 @@
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from erdrive_run import (CARRIER, ROOT, SPICE_INIT, BenchError, bias_settling, environment,
+                         ladder, ladder_start, standard_cell_include)
+from erdrive_measure import fundamental
+from erdrive_measure.model_fit import (dac_weights, equivalent_time_constant, read_parameters,
+                                       write_parameters)
+
+MODEL_SOURCES = [ROOT / "model" / "erdrive_model.sv", ROOT / "rtl" / "cal_fsm.sv",
+                 ROOT / "benches" / "model_tb.sv"]
+CODES = range(32)
+BACK_CODE = 16
+
+# driver transfer
+TRANSFER_START = 0.0
+TRANSFER_STOP = 1.5
+TRANSFER_STEP = 0.005
+
+# primary current ladder of the output side, peak differential amplitude in A
+# (+8 dBm out takes about 1.3 mA at typical, and the stack saturates from about 5 mA)
+BACK_DRIVES = [0.1e-3, 0.5e-3, 0.8e-3, 1.0e-3, 1.2e-3, 1.4e-3, 1.7e-3, 2.0e-3, 2.5e-3, 3.2e-3,
+               4.5e-3, 7e-3]
+BACK_START = 60e-9
+BACK_STEP = 70e-9
+BACK_WINDOW = 35e-9
+
+# Detector path steps: duration, rf_out peak amplitude, tap state, and which of sample_a,
+# sample_b and latch is high. The law is read at the end of each law step through the direct
+# tap, the tap's two gains at 0.3 V, and then one trial is taken as the logic takes it, with a
+# second reading b on the other side of a so that cmp changes once. The detector settles at
+# reading a's level before hold_a tracks, so hold_a's acquisition is the hold's own, and both
+# holds are read once more before the first decision, whose kickback would move them.
+DETECTOR_STEPS = [
+    ("rest", 60e-9, 0.0, 0, ""),
+    ("law", 30e-9, 0.15, 0, ""),
+    ("law", 30e-9, 0.25, 0, ""),
+    ("law_settling", 40e-9, 0.3, 0, ""),
+    ("tap", 30e-9, 0.3, 1, ""),
+    ("law", 30e-9, 0.35, 0, ""),
+    ("law", 30e-9, 0.45, 0, ""),
+    ("law", 30e-9, 0.6, 0, ""),
+    ("before_a", 30e-9, 0.3, 0, ""),
+    ("reading_a", 40e-9, 0.3, 0, "sample_a"),
+    ("reading_b", 40e-9, 0.62, 1, "sample_b"),
+    ("held", 20e-9, 0.62, 1, ""),
+    ("decision", 20e-9, 0.62, 1, "latch"),
+    ("reading_b", 40e-9, 0.58, 1, "sample_b"),
+    ("decision", 20e-9, 0.58, 1, "latch"),
+]
+PERIOD = 1.0 / CARRIER
+
+# transistor drives against the model: small signal, then the drives for +6 and +8 dBm out
+SMALL_SIGNAL_BELOW_TONE_DB = 24.0
+
+
+def erdrive_instances():
+    """Instance lines of the erdrive top level, keyed by instance name, in file order."""
+    lines = (ROOT / "spice" / "erdrive.spice").read_text().splitlines()
+    instances, inside, continued = {}, False, False
+    for line in lines:
+        stripped = line.strip()
+        if stripped.lower().startswith(".subckt erdrive"):
+            inside, continued = True, True
+            continue
+        if not inside:
+            continue
+        if continued and stripped.startswith("+"):
+            continue
+        continued = False
+        if stripped.lower().startswith(".ends"):
+            return instances
+        if stripped and not stripped.startswith("*"):
+            instances[stripped.split()[0].lower()] = stripped
+    raise BenchError("spice/erdrive.spice has no complete erdrive subcircuit")
+
+
+def rewire(line, old, new):
+    """An instance line with one node renamed."""
+    fields = line.split()
+    if fields.count(old) != 1:
+        raise BenchError(f"node {old} is not on {fields[0]} exactly once")
+    fields[fields.index(old)] = new
+    return " ".join(fields)
+
+
+SUPPLIES = """vvdd vdd 0 {vdd}
+vvpa vpa 0 {vpa}
+vvss vss 0 0
+iiref vdd iref 10u
+"""
+
+
+def code_sources(code):
+    return "".join(f"vcode{bit} code{bit} 0 {{vdd*{(code >> bit) & 1}}}\n" for bit in range(5))
+
+
+def pin_sources(**levels):
+    pins = ["att_in", "att_tap", "sample_a", "sample_b", "latch", "det_en"]
+    return "".join(f"v{pin} {pin} 0 {{vdd*{levels.get(pin, 0)}}}\n" for pin in pins)
+
+
+def run_block_deck(env, name, body, control, data=None):
+    """Run one deck of blocks with the corner's header and netlist, return its log text."""
+    folder = env["folder"]
+    deck = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    header = Path(env["header"]).read_text()
+    deck.write_text(
+        f"erdrive model {name}\n"
+        f".include {env['header']}\n"
+        f".include {env['netlist']}\n"
+        f"{standard_cell_include(header)}"
+        f".include {ROOT}/spice/passives.spice\n"
+        f"{body}"
+        ".control\n"
+        "set num_threads=1\n"
+        "set wr_singlescale\n"
+        "set wr_vecnames\n"
+        f"{control}"
+        ".endc\n"
+        ".end\n")
+    (folder / ".spiceinit").write_text(SPICE_INIT)
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle,
+                                stderr=subprocess.STDOUT, timeout=1800)
+    text = log.read_text()
+    if result.returncode != 0:
+        raise BenchError(f"ngspice failed on {deck} (exit {result.returncode}), see {log}")
+    failures = [line for line in text.splitlines() if "error" in line.lower()]
+    if failures:
+        raise BenchError(f"ngspice reported an error in {log}: {failures[0]}")
+    return text
+
+
+def echoed(text, tag, count):
+    """Rows of numbers that a deck echoed after a tag, exactly count of them."""
+    rows = []
+    for line in text.splitlines():
+        fields = line.split()
+        if fields and fields[0] == tag:
+            try:
+                rows.append([float(value) for value in fields[1:]])
+            except ValueError:
+                raise BenchError(f"unreadable {tag} line: {line}") from None
+    if len(rows) != count:
+        raise BenchError(f"{count} {tag} lines expected, {len(rows)} found")
+    return np.array(rows)
+
+
+def read_columns(path):
+    from erdrive_measure import read_wrdata
+    try:
+        return read_wrdata(path)
+    except ValueError as error:
+        raise BenchError(str(error)) from None
+
+
+def front(env, instances):
+    """Driver transfer, code law and input network, with one driver half's drain on a meter."""
+    circuit = list(instances.values())
+    circuit[list(instances).index("xdriver")] = rewire(instances["xdriver"], "dp", "dp_meter")
+    common = ("\n".join(circuit) + "\nvmeter_p dp dp_meter 0\n" + SUPPLIES
+              + "rsource_p tone_p rf_inp 50\nrsource_n tone_n rf_inn 50\n"
+              + "vtone_p tone_p 0 dc 0 ac 1\nvtone_n tone_n 0 dc 0 ac 1 180\nrload rf_out 0 50\n")
+
+    # transfer: vb1 forced, the DAC's current taken by the source
+    transfer = folder_file(env, "transfer.data")
+    run_block_deck(
+        env, "transfer",
+        common + code_sources(BACK_CODE) + pin_sources() + "vforce vb1 0 0.5\n",
+        f"dc vforce {TRANSFER_START} {TRANSFER_STOP} {TRANSFER_STEP}\n"
+        f"wrdata {transfer} i(vmeter_p)\n")
+    columns = read_columns(transfer)
+    sweep = columns["v(v-sweep)"] if "v(v-sweep)" in columns else columns[next(iter(columns))]
+    drain = np.asarray(columns["i(vmeter_p)"], dtype=float)
+    if drain.size != round((TRANSFER_STOP - TRANSFER_START) / TRANSFER_STEP) + 1:
+        raise BenchError(f"the transfer sweep gave {drain.size} points")
+    if np.any(np.diff(drain) < -1e-9):
+        raise BenchError("the driver's drain current falls as its gate rises")
+
+    # code law and input network at every code, both input attenuator states
+    control = []
+    for code in CODES:
+        control += [f"alter @vcode{bit}[dc] = {env['vdd'] * ((code >> bit) & 1):.6g}"
+                    for bit in range(5)]
+        control += ["alter @vatt_in[dc] = 0", "op",
+                    "let idle = i(vmeter_p)", "let supply = -i(vvdd)", "let stack = -i(vvpa)",
+                    "let bias = v(vb1)",
+                    f"echo code {code} $&idle $&supply $&stack $&bias"]
+        for state in (0, 1):
+            control += [f"alter @vatt_in[dc] = {env['vdd'] * state:.6g}",
+                        f"ac lin 1 {CARRIER:.6g} {CARRIER:.6g}",
+                        "let gate = (v(xdriver.gate_p) - v(xdriver.gate_n)) / 2",
+                        "let gate_re = real(gate)", "let gate_im = imag(gate)",
+                        f"echo input {code} {state} $&gate_re $&gate_im"]
+    text = run_block_deck(env, "codes", common + code_sources(BACK_CODE) + pin_sources(),
+                          "\n".join(control) + "\n")
+    operating = echoed(text, "code", 32)
+    network = echoed(text, "input", 64)
+    return {"sweep": np.asarray(sweep, dtype=float), "drain": drain, "operating": operating,
+            "network": network}
+
+
+def folder_file(env, name):
+    return env["folder"] / name
+
+
+def bias_time_constant(env, instances):
+    """Equivalent time constant of vb1 after the code step from 8 to 4, with no tone."""
+    circuit = "\n".join(instances.values()) + "\n"
+    steps = (
+        "vcode4 code4 0 0\nvcode1 code1 0 0\nvcode0 code0 0 0\n"
+        "vcode3 code3 0 pwl(0 {vdd} 40n {vdd} 40.1n 0)\n"
+        "vcode2 code2 0 pwl(0 0 40n 0 40.1n {vdd})\n")
+    data = folder_file(env, "bias_step.data")
+    run_block_deck(
+        env, "bias_step",
+        circuit + SUPPLIES + steps + pin_sources()
+        + "rsource_p rf_inp 0 50\nrsource_n rf_inn 0 50\nrload rf_out 0 50\n",
+        f"tran 0.1n 200n\nwrdata {data} v(vb1)\n")
+    columns = read_columns(data)
+    try:
+        return equivalent_time_constant(columns["time"], columns["v(vb1)"], 40.1e-9, 1e-3, 20e-9)
+    except ValueError as error:
+        raise BenchError(f"vb1 after the code step: {error}") from None
+
+
+def back(env, instances):
+    """Output power, phase and vpa current against a current through the primary from dp to dn.
+
+    The driver stays in place, biased at code 16 with its input at rest, so the primary sees
+    its output capacitance, and the detector path is off as after calibration.
+    """
+    circuit = "\n".join(instances.values()) + "\n"
+    envelope = [(0.0, BACK_DRIVES[0])]
+    for index, drive in enumerate(BACK_DRIVES[1:], 1):
+        start = BACK_START + index * BACK_STEP
+        envelope += [(start, BACK_DRIVES[index - 1]), (start + 0.5e-9, drive)]
+    envelope.append((1.0, BACK_DRIVES[-1]))
+    points = ", ".join(f"{t:.6g}, {i:.6g}" for t, i in envelope)
+    stop = BACK_START + len(BACK_DRIVES) * BACK_STEP
+    data = folder_file(env, "back.data")
+    run_block_deck(
+        env, "back",
+        circuit + SUPPLIES + code_sources(BACK_CODE) + pin_sources()
+        + "rsource_p rf_inp 0 50\nrsource_n rf_inn 0 50\nrload rf_out 0 50\n"
+        + f"bdrive dp dn i = pwl(time, {points}) * sin(6.283185307 * {CARRIER:.6g} * time)\n"
+        + f"bprobe probe 0 v = pwl(time, {points}) * sin(6.283185307 * {CARRIER:.6g} * time)\n",
+        f"tran 40p {stop:.6g} 0 40p\nwrdata {data} v(rf_out) v(probe) i(vvpa)\n")
+    columns = read_columns(data)
+    time = columns["time"]
+    rows = []
+    for index, drive in enumerate(BACK_DRIVES):
+        end = BACK_START + (index + 1) * BACK_STEP
+        begin = end - BACK_WINDOW
+        cycles = int(np.floor(BACK_WINDOW * CARRIER))
+        output = fundamental(time, columns["v(rf_out)"], CARRIER, begin, cycles)
+        reference = fundamental(time, columns["v(probe)"], CARRIER, begin, cycles)
+        inside = (time >= begin) & (time <= end)
+        supply = -np.trapezoid(columns["i(vvpa)"][inside], time[inside]) / (
+            time[inside][-1] - time[inside][0])
+        rows.append((drive, abs(output), np.degrees(np.angle(output / reference)), supply))
+    phases = np.unwrap(np.radians([row[2] for row in rows]))
+    return [(d, v, float(np.degrees(p)), s) for (d, v, _, s), p in zip(rows, phases)]
+
+
+def moving_period_mean(time, value):
+    """Mean over one carrier period ending at each point of a uniform grid."""
+    grid = np.arange(time[0], time[-1], PERIOD / 64)
+    samples = np.interp(grid, time, value)
+    kernel = np.ones(64) / 64
+    return grid[63:], np.convolve(samples, kernel, mode="valid")
+
+
+def detector_path(env, instances):
+    """Detector law, tap gains, detector and hold time constants, pedestals, droop and the
+    comparator's delay and sense, from the bias DAC, tap, detector, holds and comparator."""
+    circuit = "\n".join(instances[name] for name in
+                        ["xdac", "xtap", "xdetector", "xhold", "xcompare"]) + "\n"
+    starts = np.cumsum([0.0] + [step[1] for step in DETECTOR_STEPS])
+    stop = starts[-1]
+
+    def waveform(value, edge):
+        points = [(0.0, value(DETECTOR_STEPS[0]))]
+        for index, step in enumerate(DETECTOR_STEPS[1:], 1):
+            points += [(starts[index], value(DETECTOR_STEPS[index - 1])),
+                       (starts[index] + edge, value(step))]
+        points.append((1.0, value(DETECTOR_STEPS[-1])))
+        return points
+
+    envelope = ", ".join(f"{t:.6g}, {v:.6g}" for t, v in waveform(lambda step: step[2], 0.5e-9))
+    sources = []
+    for pin, value in (("tap", lambda step: step[3]),
+                       ("sa", lambda step: step[4] == "sample_a"),
+                       ("sb", lambda step: step[4] == "sample_b"),
+                       ("latch", lambda step: step[4] == "latch")):
+        points = " ".join(f"{t:.6g} {{vdd*{int(v)}}}" for t, v in waveform(value, 0.1e-9))
+        sources.append(f"v{pin}_src {pin}_src 0 pwl({points})")
+    controls = "\n".join(sources) + "\n" + (
+        "ven_src en_src 0 {vdd}\n"
+        "xbuffer_tap tap_src vss vss vdd vdd att_tap sky130_fd_sc_hd__buf_2\n"
+        "xbuffer_sa sa_src vss vss vdd vdd sample_a sky130_fd_sc_hd__buf_2\n"
+        "xbuffer_sb sb_src vss vss vdd vdd sample_b sky130_fd_sc_hd__buf_2\n"
+        "xbuffer_latch latch_src vss vss vdd vdd latch sky130_fd_sc_hd__buf_2\n"
+        "xbuffer_en en_src vss vss vdd vdd det_en sky130_fd_sc_hd__buf_2\n")
+    # the match's 50 ohm output drives the tap
+    source = (f"bemf emf 0 v = 2 * pwl(time, {envelope}) * sin(6.283185307 * {CARRIER:.6g} * time)\n"
+              "rsource emf rf_out 50\nrload rf_out 0 50\n")
+    data = folder_file(env, "detector.data")
+    run_block_deck(
+        env, "detector",
+        circuit + SUPPLIES + code_sources(BACK_CODE) + "vatt_in att_in 0 0\n" + controls + source,
+        f"tran 10p {stop:.6g} 0 20p\n"
+        f"wrdata {data} v(rf_out) v(det_in) v(v_det) v(hold_a) v(hold_b) v(latch) v(cmp)\n")
+    columns = read_columns(data)
+    time = columns["time"]
+    cycles = int(np.floor(10e-9 * CARRIER))
+
+    def amplitude(name, end):
+        return abs(fundamental(time, columns[name], CARRIER, end - cycles * PERIOD, cycles))
+
+    grid, det_mean = moving_period_mean(time, columns["v(v_det)"])
+
+    def mean(name, begin, end):
+        inside = (time >= begin) & (time <= end)
+        return float(np.mean(columns[name][inside]))
+
+    law, ends = [], {}
+    for index, (kind, _, level, _, _) in enumerate(DETECTOR_STEPS):
+        end = starts[index + 1]
+        ends.setdefault(kind, []).append((starts[index], end))
+        if kind in ("rest", "law", "law_settling"):
+            law.append((amplitude("v(det_in)", end) if level > 0 else 0.0,
+                        float(np.interp(end, grid, det_mean))))
+    law.sort()
+    (_, direct_end), = ends["law_settling"]
+    (_, switched_end), = ends["tap"]
+    tap_direct = amplitude("v(det_in)", direct_end) / amplitude("v(rf_out)", direct_end)
+    tap_attenuated = amplitude("v(det_in)", switched_end) / amplitude("v(rf_out)", switched_end)
+
+    (settling_start, settling_end), = ends["law_settling"]
+    (a_start, a_end), = ends["reading_a"]
+    try:
+        window = (grid > settling_start - 20e-9) & (grid <= settling_end)
+        detector_tau = equivalent_time_constant(grid[window], det_mean[window],
+                                                settling_start + 0.5e-9, 1e-2, 3 * PERIOD)
+        hold_grid, hold_mean = moving_period_mean(time, columns["v(hold_a)"])
+        window = (hold_grid > a_start - 5e-9) & (hold_grid <= a_end - 0.2e-9)
+        hold_tau = equivalent_time_constant(hold_grid[window], hold_mean[window],
+                                            a_start + 0.5e-9, 1e-2, 3 * PERIOD)
+    except ValueError as error:
+        raise BenchError(f"detector path settling: {error}") from None
+
+    # pedestal: a hold's level a few ns after it opens less its level just before;
+    # droop: each hold's slope from then until the first decision
+    (b_start, b_end), _ = ends["reading_b"]
+    (_, held_end), = ends["held"]
+    opened_a, opened_b = a_end + 0.6e-9, b_end + 0.6e-9
+    pedestal_a = (mean("v(hold_a)", opened_a + 2e-9, opened_a + 2e-9 + 2 * PERIOD)
+                  - mean("v(hold_a)", opened_a - 2 * PERIOD - 0.5e-9, opened_a - 0.5e-9))
+    pedestal_b = (mean("v(hold_b)", opened_b + 2e-9, opened_b + 2e-9 + 2 * PERIOD)
+                  - mean("v(hold_b)", opened_b - 2 * PERIOD - 0.5e-9, opened_b - 0.5e-9))
+    droop_a = ((mean("v(hold_a)", held_end - 3e-9, held_end)
+                - mean("v(hold_a)", opened_a + 2e-9, opened_a + 5e-9))
+               / (held_end - opened_a - 5.5e-9))
+    droop_b = ((mean("v(hold_b)", held_end - 3e-9, held_end)
+                - mean("v(hold_b)", opened_b + 2e-9, opened_b + 5e-9))
+               / (held_end - opened_b - 5.5e-9))
+
+    # the two decisions: cmp must take opposite levels, and the one that moves it gives the delay
+    vdd = env["vdd"]
+    decisions = []
+    for begin, end in ends["decision"]:
+        difference = mean("v(hold_a)", begin - 3e-9, begin) - mean("v(hold_b)", begin - 3e-9, begin)
+        before = mean("v(cmp)", begin - 3e-9, begin) > vdd / 2
+        after = mean("v(cmp)", end - 2e-9, end) > vdd / 2
+        rose = np.nonzero((time > begin) & (columns["v(latch)"] > vdd / 2))[0]
+        if rose.size == 0:
+            raise BenchError("the latch pin never rose in the detector deck")
+        moved = np.nonzero((time > time[rose[0]])
+                           & ((columns["v(cmp)"] > vdd / 2) == after))[0]
+        delay = time[moved[0]] - time[rose[0]] if before != after and moved.size else None
+        decisions.append((difference, after, delay))
+    (first_difference, first_level, first_delay), (second_difference, second_level,
+                                                   second_delay) = decisions
+    if first_level == second_level or first_difference * second_difference >= 0:
+        raise BenchError("the two trial decisions do not differ: hold differences "
+                         f"{first_difference * 1e3:.2f} and {second_difference * 1e3:.2f} mV, "
+                         f"cmp {int(first_level)} and {int(second_level)}")
+    delay = first_delay if first_delay is not None else second_delay
+    if delay is None:
+        raise BenchError("cmp did not move at either decision")
+    sense = 1.0 if first_level == (first_difference > 0) else -1.0
+    return {
+        "law": law, "tap": (tap_direct, tap_attenuated), "detector_tau": detector_tau,
+        "hold_tau": hold_tau, "pedestal": (pedestal_a, pedestal_b),
+        "droop": (droop_a, droop_b), "rest": law[0][1],
+        "comparator_delay": delay, "comparator_sense": sense,
+        "difference": first_difference,
+    }
+
+
+def fit(env):
+    """Block simulations at the corner, and the model's parameters drawn from them."""
+    instances = erdrive_instances()
+    measured = front(env, instances)
+    tau_bias = bias_time_constant(env, instances)
+    output_side = back(env, instances)
+    path = detector_path(env, instances)
+
+    operating = measured["operating"]
+    codes, idle = operating[:, 0].astype(int), operating[:, 1]
+    offset, weights = dac_weights(codes, idle)
+    residual = idle - (offset + ((codes[:, None] >> np.arange(5)) & 1) @ np.array(weights))
+    print(f"fit: code law offset {offset * 1e3:.4f} mA, weights "
+          + ", ".join(f"{w * 1e6:.2f}" for w in weights)
+          + f" uA, worst residual {np.max(np.abs(residual)) * 1e6:.3f} uA")
+
+    entries = [("vdd", 0, env["vdd"]), ("vpa", 0, env["vpa"]), ("source_ohm", 0, 50.0),
+               ("load_ohm", 0, 50.0), ("comparator_offset", 0, 0.0),
+               ("comparator_sense", 0, path["comparator_sense"]),
+               ("comparator_delay_ns", 0, path["comparator_delay"] * 1e9),
+               ("idle_offset", 0, offset)]
+    entries += [("idle_weight", bit, weight) for bit, weight in enumerate(weights)]
+    entries.append(("bias_time_constant_ns", 0, tau_bias * 1e9))
+    for code, state, real, imaginary in measured["network"]:
+        gain = complex(real, imaginary)
+        entries.append((f"input_gain_magnitude_{int(state)}", int(code), abs(gain)))
+        entries.append((f"input_gain_phase_deg_{int(state)}", int(code),
+                        float(np.degrees(np.angle(gain)))))
+    entries += [("transfer_start", 0, TRANSFER_START), ("transfer_step", 0, TRANSFER_STEP)]
+    entries += [("drain_current", k, float(i)) for k, i in enumerate(measured["drain"])]
+    # the output side starts from no drive, where its output is zero
+    first = output_side[0]
+    table = [(0.0, 0.0, first[2], first[3])] + output_side
+    for k, (drive, peak, phase, supply) in enumerate(table):
+        entries += [("stack_drive", k, drive), ("stack_output", k, peak),
+                    ("stack_phase_deg", k, phase), ("stack_supply", k, supply)]
+    for code, _, supply, _, _ in operating:
+        entries.append(("bias_supply", int(code), supply - 2 * idle[int(code)]))
+    entries += [("tap_gain", 0, path["tap"][0]), ("tap_gain", 1, path["tap"][1])]
+    for k, (amplitude, level) in enumerate(path["law"]):
+        entries += [("detector_amplitude", k, amplitude), ("detector_output", k, level)]
+    entries += [("detector_rest", 0, path["rest"]),
+                ("detector_time_constant_ns", 0, path["detector_tau"] * 1e9),
+                ("hold_time_constant_ns", 0, path["hold_tau"] * 1e9),
+                ("pedestal", 0, path["pedestal"][0]), ("pedestal", 1, path["pedestal"][1]),
+                ("droop_per_ns", 0, path["droop"][0] * 1e-9),
+                ("droop_per_ns", 1, path["droop"][1] * 1e-9)]
+    print(f"fit: vb1 {tau_bias * 1e9:.2f} ns, detector {path['detector_tau'] * 1e9:.2f} ns, "
+          f"hold {path['hold_tau'] * 1e9:.2f} ns, tap gains {path['tap'][0]:.4f} and "
+          f"{path['tap'][1]:.4f} ({20 * np.log10(path['tap'][0] / path['tap'][1]):.3f} dB), "
+          f"pedestals {path['pedestal'][0] * 1e3:.3f} and {path['pedestal'][1] * 1e3:.3f} mV, "
+          f"comparator {path['comparator_delay'] * 1e9:.2f} ns at "
+          f"{path['difference'] * 1e3:.2f} mV, sense {path['comparator_sense']:+.0f}")
+    return entries
+
+
+def run_model(env, parameters):
+    """Compile and run the model's bench in Icarus, return the figures that it prints."""
+    folder = env["folder"]
+    image = folder / "model_tb.vvp"
+    compiled = subprocess.run(["iverilog", "-g2012", "-Wall", "-o", str(image),
+                               *map(str, MODEL_SOURCES)], capture_output=True, text=True)
+    if compiled.returncode != 0:
+        raise BenchError("the model does not compile:\n" + compiled.stdout + compiled.stderr)
+    run = subprocess.run(["vvp", "-n", str(image), f"+parameters={parameters}"],
+                         capture_output=True, text=True, timeout=1200, cwd=folder)
+    (folder / "model_tb.log").write_text(run.stdout + run.stderr)
+    if run.returncode != 0 or "FATAL" in run.stdout + run.stderr:
+        raise BenchError("the model's bench failed, see model_tb.log:\n" + run.stdout[-2000:]
+                         + run.stderr[-2000:])
+    figures = {}
+    for line in run.stdout.splitlines():
+        match = re.match(r"^model: (\w+) = (\S+)$", line.strip())
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    needed = ["code", "tone_dbm", "pin_ss_dbm", "pout_ss_dbm", "pin6_dbm", "pout6_dbm",
+              "pin8_dbm", "pout8_dbm", "pae_p1db_pct", "ampm_deg", "time_ns", "supply8_mw"]
+    missing = [name for name in needed if name not in figures]
+    if missing:
+        raise BenchError("the model's bench did not print " + ", ".join(missing))
+    return figures
+
+
+def transistors(env, code, drives):
+    """Output power of the whole transmit path on transistors at a forced code."""
+    settled = bias_settling(env, code)
+    points = ladder(env, code, list(drives) + [drives[0]], "transistors", ladder_start(settled))
+    return (points["pout"][:len(drives)], points["power"][:len(drives)],
+            points["gain"][-1] - points["gain"][0])
+
+
+def main():
+    env = environment()
+    entries = fit(env)
+    parameters = env["folder"] / "erdrive_parameters.txt"
+    write_parameters(parameters, entries,
+                     [f"generated by benches/model.py at corner {env['corner']} from block "
+                      "simulations of this corner, for model/erdrive_model.sv"])
+    read_parameters(parameters)
+
+    model = run_model(env, parameters)
+    code = int(model["code"])
+    drives = [model["pin_ss_dbm"], model["pin6_dbm"], model["pin8_dbm"]]
+    measured, supply, repeat = transistors(env, code, drives)
+    errors = []
+    for label, drive, predicted, simulated in zip(("small signal", "+6 dBm", "+8 dBm"), drives,
+                                                  (model["pout_ss_dbm"], model["pout6_dbm"],
+                                                   model["pout8_dbm"]), measured):
+        errors.append(predicted - simulated)
+        print(f"compare {label}: drive {drive:.3f} dBm, model {predicted:.3f} dBm, "
+              f"transistors {simulated:.3f} dBm, model less transistors {predicted - simulated:+.3f} dB")
+    print(f"supply at +8 dBm: model {model['supply8_mw']:.2f} mW, transistors {supply[2]:.2f} mW")
+    print(f"transistor ladder: small signal repeated at the end moves the gain by {repeat:+.4f} dB")
+    print(f"code = {code}")
+    print(f"tone_dbm = {model['tone_dbm']:.3f}")
+    print(f"time_ns = {model['time_ns']:.1f}")
+    print(f"pout_err_db = {max(abs(error) for error in errors):.3f}")
+    print(f"pae_p1db_pct = {model['pae_p1db_pct']:.2f}")
+    print(f"ampm_deg = {model['ampm_deg']:.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, ValueError) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

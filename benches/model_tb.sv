@@ -1,0 +1,132 @@
+`timescale 1ns / 1ps
+
+module model_tb;
+
+  localparam real TONE_OUTPUT_DBM = 6.0;
+  localparam real TONE_TOLERANCE_DB = 0.2;
+  localparam real SMALL_SIGNAL_BELOW_TONE_DB = 24.0;
+  localparam real STEP_DB = 6.02;
+
+  real        tone_dbm = -200.0;
+  logic       clk = 1'b0;
+  logic       rst_n = 1'b0;
+  logic [4:0] code;
+  logic       att_in;
+  logic       att_tap;
+  logic       sample_a;
+  logic       sample_b;
+  logic       latch;
+  logic       det_en;
+  logic       done;
+  logic       code_at_limit;
+  logic       cmp;
+  real        pout_dbm;
+  real        phase_deg;
+  real        supply_mw;
+
+  cal_fsm logic_core (.*);
+
+  erdrive_model model (.*);
+
+  always #25 clk = ~clk;
+
+  // available tone that gives an output level at a code, by bisection
+  function automatic real drive_for_output(real level_dbm, logic [4:0] at_code);
+    real low;
+    real high;
+    real middle;
+    low = -60.0;
+    high = 20.0;
+    if (model.steady_output_dbm(high, at_code, 1'b0) < level_dbm)
+      $fatal(1, "model_tb: code %0d never reaches %.2f dBm", at_code, level_dbm);
+    repeat (50) begin
+      middle = 0.5 * (low + high);
+      if (model.steady_output_dbm(middle, at_code, 1'b0) < level_dbm) low = middle;
+      else high = middle;
+    end
+    return 0.5 * (low + high);
+  endfunction
+
+  // one start-up calibration, reset held for four cycles first
+  task automatic calibrate(output logic [4:0] result, output real time_ns);
+    realtime released;
+    rst_n = 1'b0;
+    repeat (4) @(posedge clk);
+    #3 rst_n = 1'b1;
+    released = $realtime;
+    fork
+      wait (done);
+      #2000 $fatal(1, "model_tb: done did not rise within 2 us");
+    join_any
+    disable fork;
+    time_ns = $realtime - released;
+    result = code;
+  endtask
+
+  initial begin
+    logic [4:0] chosen;
+    real time_ns;
+    real miss;
+    real pin_ss, pout_ss, pin6, pin8, gain_ss, pin, gain, phase_ss, ampm, pae, flat6;
+    int calibrations;
+
+    // tone from the output at code 16, then calibrations and corrections as a system makes them
+    #1 tone_dbm = drive_for_output(TONE_OUTPUT_DBM, 5'd16);
+    calibrations = 0;
+    forever begin
+      calibrations++;
+      calibrate(chosen, time_ns);
+      miss = TONE_OUTPUT_DBM - model.steady_output_dbm(tone_dbm, chosen, 1'b0);
+      $display("model_tb: calibration %0d at %.3f dBm gives code %0d, %.3f dB from +6 dBm",
+               calibrations, tone_dbm, chosen, miss);
+      if (miss < TONE_TOLERANCE_DB && miss > -TONE_TOLERANCE_DB) break;
+      if (calibrations == 3) $fatal(1, "model_tb: the output stays %.3f dB from +6 dBm", miss);
+      tone_dbm += miss;
+    end
+
+    flat6 = model.steady_output_dbm(tone_dbm, chosen, 1'b0) - tone_dbm
+            - model.steady_output_dbm(tone_dbm - STEP_DB, chosen, 1'b0) + (tone_dbm - STEP_DB);
+
+    pin_ss = tone_dbm - SMALL_SIGNAL_BELOW_TONE_DB;
+    pout_ss = model.steady_output_dbm(pin_ss, chosen, 1'b0);
+    pin6 = drive_for_output(6.0, chosen);
+    pin8 = drive_for_output(8.0, chosen);
+
+    // output at 1 dB compression, past any expansion
+    gain_ss = pout_ss - pin_ss;
+    pin = pin_ss;
+    do begin
+      pin += 0.02;
+      gain = model.steady_output_dbm(pin, chosen, 1'b0) - pin;
+      if (pin > pin_ss + 45.0) $fatal(1, "model_tb: the gain never falls 1 dB");
+    end while (gain > gain_ss - 1.0);
+    pae = 100.0 * (10.0 ** ((gain + pin) / 10.0) - 10.0 ** (pin / 10.0))
+          / model.steady_supply_mw(pin, chosen);
+
+    // phase change from small signal up to +6 dBm out
+    phase_ss = model.steady_phase_deg(pin_ss, chosen);
+    ampm = 0.0;
+    for (real drive = pin_ss; drive <= pin6 + 1e-9; drive += 0.1)
+      if ($abs(model.steady_phase_deg(drive, chosen) - phase_ss) > ampm)
+        ampm = $abs(model.steady_phase_deg(drive, chosen) - phase_ss);
+
+    $display("model: code = %0d", chosen);
+    $display("model: code_at_limit = %0d", code_at_limit);
+    $display("model: time_ns = %.1f", time_ns);
+    $display("model: calibrations = %0d", calibrations);
+    $display("model: tone_dbm = %.4f", tone_dbm);
+    $display("model: flat6_db = %.4f", flat6);
+    $display("model: pin_ss_dbm = %.4f", pin_ss);
+    $display("model: pout_ss_dbm = %.4f", pout_ss);
+    $display("model: pin6_dbm = %.4f", pin6);
+    $display("model: pout6_dbm = %.4f", model.steady_output_dbm(pin6, chosen, 1'b0));
+    $display("model: pin8_dbm = %.4f", pin8);
+    $display("model: pout8_dbm = %.4f", model.steady_output_dbm(pin8, chosen, 1'b0));
+    $display("model: supply8_mw = %.4f", model.steady_supply_mw(pin8, chosen));
+    $display("model: p1db_dbm = %.4f", gain + pin);
+    $display("model: pae_p1db_pct = %.3f", pae);
+    $display("model: ampm_deg = %.4f", ampm);
+    $finish;
+  end
+
+endmodule
