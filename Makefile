@@ -43,6 +43,19 @@ layout-png: layout
 		$(PYTHON_EXE) layout/render.py $(BUILD)/layout/$$block.gds doc/$${block}_layout.png --cell $$block || exit 1; \
 	done
 
+# the calibration logic through the stock OpenROAD flow on sky130hd, timed at the slow and fast corners
+FLOW_GDS := $(BUILD)/flow/results/sky130hd/cal_fsm/base/6_final.gds
+
+.PHONY: flow flow-png
+flow:
+	bash flow/run.sh
+
+$(FLOW_GDS):
+	bash flow/run.sh
+
+flow-png: $(FLOW_GDS)
+	$(PYTHON_EXE) layout/render.py $(FLOW_GDS) doc/cal_fsm_routed.png --cell cal_fsm
+
 # python packages that the benches, plots and tests import
 venv: $(VENV)/installed
 
@@ -106,4 +119,4 @@ source-match: rtl venv
 
 # build/ also holds private run configurations, so only build outputs go
 clean:
-	rm -rf $(BUILD)/rtl $(BUILD)/signoff
+	rm -rf $(BUILD)/rtl $(BUILD)/signoff $(BUILD)/flow

@@ -2,7 +2,7 @@
 
 erdrive is a self-calibrating 915 MHz transmit driver for an industrial wireless sensor chip, built at transistor level on SKY130. A near-threshold class-AB driver expands its gain as the drive grows, and that expansion cancels the compression of a two-high class-AB stack of g5v0d10v5 devices. The driver's gate bias comes from a 5-bit current DAC, and a successive-approximation search sets it at every start-up so that the gain at the calibration tone equals the gain 6.02 dB below it. The search compares two held detector readings that are equal when the gain is flat, so the detector's law drops out.
 
-The core (driver, bias_dac and output_stack) is drawn, and every row of the specification is simulated with those three blocks extracted from their layouts. The attenuators, detector, holds and comparator are simulated from their schematics. Every figure that is not met yet, and every part that is not built yet (the real-number model, the logic's bench and flow, the datasheet), is listed in `signoff/pending` with its reason.
+The core (driver, bias_dac and output_stack) is drawn, and every row of the specification is simulated with those three blocks extracted from their layouts. The attenuators, detector, holds and comparator are simulated from their schematics. Every figure that is not met yet, and every part that is not built yet (the real-number model, the logic's bench, the datasheet), is listed in `signoff/pending` with its reason.
 
 ## Block diagram
 
@@ -46,6 +46,8 @@ The driver is one row of 404 nfet_01v8 fingers, four of them dummies, with the p
 | driver | bias_dac | output_stack |
 |---|---|---|
 | ![driver layout](doc/driver_layout.png) | ![bias_dac layout](doc/bias_dac_layout.png) | ![output_stack layout](doc/output_stack_layout.png) |
+
+The calibration logic goes through the stock OpenROAD flow on sky130hd (OpenROAD-flow-scripts under $FLOW_HOME) with the configuration in flow/. `bash flow/run.sh` runs it from rtl/cal_fsm.sv to a routed block in build/flow/, times that block with OpenSTA at ss_n40C_1v60 and at ff_n40C_1v95, each Liberty alone, with the flow's parasitics and a 5% derate, and prints the figures that the bench flow of signoff/erdrive.toml judges. The routed block (doc/cal_fsm_routed.png) has 116 cells, taps and fillers aside, in a core of 3103 um2.
 
 Magic's extraction gives every finger its own device. The whole circuit simulates each block's extraction with its parallel transistors merged into one instance with m (python/erdrive_layout/reduce.py), which keeps every parasitic capacitor and reads each block's row within 0.1% of the figure on Magic's own netlist (doc/design_notes.rst, Extracted core with merged fingers).
 
@@ -123,6 +125,7 @@ The compression sweep forces each of the 32 codes at each corner and measures th
 | `make demo` | runs the whole circuit at the typical corner, prints the tone, the chosen code, the calibration time and the flatness, and writes doc/calibration.png |
 | `make layout`, `make extracted` | write build/layout/BLOCK.gds for the three drawn blocks, and their extracted and merged netlists in build/extracted/ |
 | `make layout-png` | draws doc/BLOCK_layout.png with KLayout |
+| `make flow`, `make flow-png` | run cal_fsm through the OpenROAD flow and time it at the slow and fast corners (flow/run.sh), and draw doc/cal_fsm_routed.png |
 | `make sweep` | the 32-code compression sweep at the four corners into doc/sweep.csv and doc/sweep.png (about 65 minutes on four cores, not part of make test) |
 | `make source-match` | the whole circuit driven from a source of 15 dB return loss on either side of 50 ohm, at tt and ss_hot (not part of make test) |
 
