@@ -481,7 +481,8 @@ def run_model(env, parameters):
         if match:
             figures[match.group(1)] = float(match.group(2))
     needed = ["code", "tone_dbm", "pin_ss_dbm", "pout_ss_dbm", "pin6_dbm", "pout6_dbm",
-              "pin8_dbm", "pout8_dbm", "pae_p1db_pct", "ampm_deg", "time_ns", "supply8_mw"]
+              "pin8_dbm", "pout8_dbm", "pae_p1db_pct", "ampm_deg", "time_ns", "supply8_mw",
+              "flat6_db", "step_db"]
     missing = [name for name in needed if name not in figures]
     if missing:
         raise BenchError("the model's bench did not print " + ", ".join(missing))
@@ -521,6 +522,8 @@ def main():
     print(f"code = {code}")
     print(f"tone_dbm = {model['tone_dbm']:.3f}")
     print(f"time_ns = {model['time_ns']:.1f}")
+    print(f"flat6_db = {abs(model['flat6_db']):.3f}")
+    print(f"step_db = {model['step_db']:.3f}")
     print(f"pout_err_db = {max(abs(error) for error in errors):.3f}")
     print(f"pae_p1db_pct = {model['pae_p1db_pct']:.2f}")
     print(f"ampm_deg = {model['ampm_deg']:.3f}")

@@ -47,6 +47,12 @@ module model_tb;
     return 0.5 * (low + high);
   endfunction
 
+  // gain at the tone less the gain 6.02 dB below it, at a code
+  function automatic real flatness(int at_code);
+    return model.steady_output_dbm(tone_dbm, at_code[4:0], 1'b0) - tone_dbm
+           - model.steady_output_dbm(tone_dbm - STEP_DB, at_code[4:0], 1'b0) + tone_dbm - STEP_DB;
+  endfunction
+
   // one start-up calibration, reset held for four cycles first
   task automatic calibrate(output logic [4:0] result, output real time_ns);
     realtime released;
@@ -67,7 +73,7 @@ module model_tb;
     logic [4:0] chosen;
     real time_ns;
     real miss;
-    real pin_ss, pout_ss, pin6, pin8, gain_ss, pin, gain, phase_ss, ampm, pae, flat6;
+    real pin_ss, pout_ss, pin6, pin8, gain_ss, pin, gain, phase_ss, ampm, pae, flat6, step;
     int calibrations;
 
     // tone from the output at code 16, then calibrations and corrections as a system makes them
@@ -84,8 +90,11 @@ module model_tb;
       tone_dbm += miss;
     end
 
-    flat6 = model.steady_output_dbm(tone_dbm, chosen, 1'b0) - tone_dbm
-            - model.steady_output_dbm(tone_dbm - STEP_DB, chosen, 1'b0) + (tone_dbm - STEP_DB);
+    flat6 = flatness(chosen);
+    step = 0.0;
+    for (int neighbour = chosen - 1; neighbour <= chosen + 1; neighbour += 2)
+      if (neighbour >= 0 && neighbour <= 31 && $abs(flatness(neighbour) - flat6) > step)
+        step = $abs(flatness(neighbour) - flat6);
 
     pin_ss = tone_dbm - SMALL_SIGNAL_BELOW_TONE_DB;
     pout_ss = model.steady_output_dbm(pin_ss, chosen, 1'b0);
@@ -116,6 +125,7 @@ module model_tb;
     $display("model: calibrations = %0d", calibrations);
     $display("model: tone_dbm = %.4f", tone_dbm);
     $display("model: flat6_db = %.4f", flat6);
+    $display("model: step_db = %.4f", step);
     $display("model: pin_ss_dbm = %.4f", pin_ss);
     $display("model: pout_ss_dbm = %.4f", pout_ss);
     $display("model: pin6_dbm = %.4f", pin6);
