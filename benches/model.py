@@ -7,7 +7,7 @@ import numpy as np
 
 from erdrive_run import (CARRIER, ROOT, SPICE_INIT, BenchError, bias_settling, environment,
                          ladder, ladder_start, standard_cell_include)
-from erdrive_measure import fundamental
+from erdrive_measure import fundamental, read_wrdata
 from erdrive_measure.model_fit import (dac_weights, equivalent_time_constant, read_parameters,
                                        write_parameters)
 
@@ -21,7 +21,7 @@ TRANSFER_START = 0.0
 TRANSFER_STOP = 1.5
 TRANSFER_STEP = 0.005
 
-# primary current ladder of the output side, peak differential amplitude in A
+# ladder of the current through the primary from dp to dn, peak, in A
 # (+8 dBm out takes about 1.3 mA at typical, and the stack saturates from about 5 mA)
 BACK_DRIVES = [0.1e-3, 0.5e-3, 0.8e-3, 1.0e-3, 1.2e-3, 1.4e-3, 1.7e-3, 2.0e-3, 2.5e-3, 3.2e-3,
                4.5e-3, 7e-3]
@@ -29,7 +29,7 @@ BACK_START = 60e-9
 BACK_STEP = 70e-9
 BACK_WINDOW = 35e-9
 
-# Detector path steps: duration, rf_out peak amplitude, tap state, and which of sample_a,
+# Detector path steps: name, duration, rf_out peak amplitude, tap state, and which of sample_a,
 # sample_b and latch is high. The law is read at the end of each law step through the direct
 # tap, the tap's two gains at 0.3 V, and then one trial is taken as the logic takes it, with a
 # second reading b on the other side of a so that cmp changes once. The detector settles at
@@ -152,8 +152,11 @@ def echoed(text, tag, count):
     return np.array(rows)
 
 
+def folder_file(env, name):
+    return env["folder"] / name
+
+
 def read_columns(path):
-    from erdrive_measure import read_wrdata
     try:
         return read_wrdata(path)
     except ValueError as error:
@@ -176,10 +179,14 @@ def front(env, instances):
         f"dc vforce {TRANSFER_START} {TRANSFER_STOP} {TRANSFER_STEP}\n"
         f"wrdata {transfer} i(vmeter_p)\n")
     columns = read_columns(transfer)
-    sweep = columns["v(v-sweep)"] if "v(v-sweep)" in columns else columns[next(iter(columns))]
+    if "v-sweep" not in columns or "i(vmeter_p)" not in columns:
+        raise BenchError(f"{transfer} lacks the sweep or the drain current")
+    sweep = np.asarray(columns["v-sweep"], dtype=float)
     drain = np.asarray(columns["i(vmeter_p)"], dtype=float)
-    if drain.size != round((TRANSFER_STOP - TRANSFER_START) / TRANSFER_STEP) + 1:
-        raise BenchError(f"the transfer sweep gave {drain.size} points")
+    grid = TRANSFER_START + TRANSFER_STEP * np.arange(drain.size)
+    if (drain.size != round((TRANSFER_STOP - TRANSFER_START) / TRANSFER_STEP) + 1
+            or np.max(np.abs(sweep - grid)) > 1e-6):
+        raise BenchError(f"the transfer sweep gave {drain.size} points off the model's grid")
     if np.any(np.diff(drain) < -1e-9):
         raise BenchError("the driver's drain current falls as its gate rises")
 
@@ -202,12 +209,7 @@ def front(env, instances):
                           "\n".join(control) + "\n")
     operating = echoed(text, "code", 32)
     network = echoed(text, "input", 64)
-    return {"sweep": np.asarray(sweep, dtype=float), "drain": drain, "operating": operating,
-            "network": network}
-
-
-def folder_file(env, name):
-    return env["folder"] / name
+    return {"drain": drain, "operating": operating, "network": network}
 
 
 def bias_time_constant(env, instances):
