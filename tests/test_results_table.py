@@ -1,6 +1,6 @@
 import pytest
 
-from erdrive_measure.results_table import markdown, read_limits, read_values
+from erdrive_measure.results_table import markdown, read_benches, read_limits, read_values, rst
 
 HEADER = "row,where,value,unit,netlist\n"
 
@@ -80,3 +80,26 @@ def test_garbled_limits_fail(tmp_path):
 def test_configured_extraction_reads_as_extracted(tmp_path):
     table = read_values(write(tmp_path / "v.csv", "psat,tt,13.58,dBm,configured\n"))
     assert "| psat | dBm | 13.58 E |" in markdown(table)
+
+
+def test_rst_table_marks_model_figures(tmp_path):
+    values = write(tmp_path / "values.csv",
+                   "gain,tt,17.5,dB,layout\npae,tt,26.7,%,schematic\npae,ss_hot,18.9,%,schematic\n")
+    text = rst(read_values(values), ["gain", "pae"], {"gain": "at least 10"}, {"pae": True})
+    assert "   * - gain\n     - dB\n     - 17.5 E\n     -\n     -\n     -\n     - at least 10\n" in text
+    assert "   * - pae\n     - %\n     - 26.7 M\n     -\n     - 18.9 M\n     -\n     -\n" in text
+
+
+def test_rst_table_refuses_an_absent_row(tmp_path):
+    table = read_values(write(tmp_path / "v.csv", "gain,tt,1,dB,schematic\n"))
+    with pytest.raises(ValueError):
+        rst(table, ["power"])
+
+
+def test_benches_of_rows(tmp_path):
+    path = tmp_path / "c.toml"
+    path.write_text('[[spec]]\nname = "a"\nfigure = "model.x"\nmax = 1\n'
+                    '[[spec]]\nname = "b"\nfigure = "gain.y"\nmin = 0\n')
+    assert read_benches([path]) == {"a": "model", "b": "gain"}
+    with pytest.raises(ValueError):
+        read_benches([tmp_path / "absent.toml"])

@@ -92,3 +92,51 @@ def markdown(table, rows=None, limits=None):
             line += f" {limits.get(name, '')} |"
         lines.append(line)
     return "\n".join(lines) + "\n"
+
+
+def read_benches(paths):
+    """{row: bench} from the figures of the [[spec]] entries of configuration files."""
+    benches = {}
+    for path in paths:
+        path = Path(path)
+        if not path.exists():
+            raise ValueError(f"{path} is missing")
+        try:
+            data = tomllib.loads(path.read_text())
+        except tomllib.TOMLDecodeError as error:
+            raise ValueError(f"{path}: {error}") from None
+        for spec in data.get("spec", []):
+            bench = spec["figure"].split(".")[0]
+            if benches.get(spec["name"], bench) != bench:
+                raise ValueError(f"{path}: row {spec['name']} reads two benches")
+            benches[spec["name"]] = bench
+    return benches
+
+
+def rst(table, rows, limits=None, model_benches=(), corners=CORNERS):
+    """A reStructuredText list-table of rows against corners.
+
+    Each figure is marked with its view, and figures of the benches in model_benches with M.
+    """
+    missing = [name for name in rows if name not in table]
+    if missing:
+        raise ValueError(f"no figures for {', '.join(missing)}")
+    model_benches = dict(model_benches)
+    head = ["row", "unit", *corners] + (["limit"] if limits is not None else [])
+    lines = [".. list-table::", "   :header-rows: 1", ""]
+    lines.append("   * - " + "\n     - ".join(head))
+    for name in rows:
+        cells, units = [], set()
+        for corner in corners:
+            if corner in table[name]:
+                values, unit, view = table[name][corner]
+                units.add(unit)
+                mark = "M" if model_benches.get(name) else VIEWS[view]
+                cells.append(", ".join(f"{value:.4g}" for value in values) + f" {mark}")
+            else:
+                cells.append("")
+        line = [name.replace("_", r"\_"), " ".join(sorted(u for u in units if u)), *cells]
+        if limits is not None:
+            line.append(limits.get(name, ""))
+        lines.append("   * - " + "\n     - ".join(line))
+    return "\n".join(line.rstrip() for line in "\n".join(lines).splitlines()) + "\n"
