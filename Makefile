@@ -117,6 +117,22 @@ source-match: rtl venv
 		[ $$status -eq 0 ] || exit $$status; \
 	done
 
+# The whole circuit with the driver's ground held 10 mV above or below the bias DAC's, which
+# stands for a ground offset or a threshold gradient between the replica and the driver, at the
+# typical corner and at ss_hot. Not part of make test.
+REPLICA_OFFSETS_MV := 10 -10
+REPLICA_CORNERS := tt,ss_hot
+
+.PHONY: replica-offset
+replica-offset: rtl venv extracted
+	mkdir -p $(BUILD)
+	for offset in $(REPLICA_OFFSETS_MV); do \
+		signoff sim signoff/erdrive.toml whole_ground --corner $(REPLICA_CORNERS) -j 2 \
+			-D driver_ground_mv=$$offset > $(BUILD)/replica_offset_$$offset.log 2>&1; \
+		status=$$?; echo "driver ground $$offset mV above the bias DAC's:"; \
+		cat $(BUILD)/replica_offset_$$offset.log; [ $$status -eq 0 ] || exit $$status; \
+	done
+
 # The model's parameters at each corner, as the model bench fits them from block simulations on
 # the extracted core. They are committed for the logic bench and the model's records, which run
 # on the model alone.

@@ -25,6 +25,8 @@ BIAS_STOP = 1.5e-6
 BIAS_QUIET = 300e-9
 # tone source resistance a side; the source-match case of make source-match changes it
 SOURCE_OHM = 50.0
+# static offset of the driver's ground above the bias DAC's, in V; a record models it
+DRIVER_GROUND_OFFSET = 0.0
 LOAD_OHM = 50.0
 STANDARD_CELLS = Path("sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
 LOGIC_IMAGE = ROOT / "build" / "rtl" / "cal_fsm_cosim.vvp"
@@ -78,6 +80,32 @@ def set_source_ohm(ohm):
     SOURCE_OHM = float(ohm)
 
 
+def set_driver_ground_offset(volts):
+    """Raise the driver's ground above the bias DAC's by a static offset, for the record that
+    shows the calibration absorbing a ground offset or a gradient between replica and driver."""
+    global DRIVER_GROUND_OFFSET
+    if not (np.isfinite(volts) and abs(volts) < 0.1):
+        raise BenchError(f"a driver ground offset of {volts} V is not a small offset")
+    DRIVER_GROUND_OFFSET = float(volts)
+
+
+def top_level(folder):
+    """Path of the erdrive top level that a deck includes, with the driver's ground offset
+    written into a copy in the run folder when one is set."""
+    top = ROOT / "spice" / "erdrive.spice"
+    if DRIVER_GROUND_OFFSET == 0.0:
+        return top
+    lines = top.read_text().splitlines()
+    driver = [index for index, line in enumerate(lines) if line.startswith("xdriver ")]
+    if len(driver) != 1 or not lines[driver[0]].endswith(" vss driver"):
+        raise BenchError("spice/erdrive.spice has no single xdriver line ending in its vss pin")
+    lines[driver[0]] = lines[driver[0]][:-len(" vss driver")] + " vss_driver driver"
+    lines.insert(driver[0] + 1, f"vdriver_ground vss_driver vss {DRIVER_GROUND_OFFSET:.6g}")
+    copy = folder / "erdrive_offset.spice"
+    copy.write_text("\n".join(lines) + "\n")
+    return copy
+
+
 def emf_for_dbm(pin_dbm):
     """Peak EMF a side of the differential tone for an available power in dBm."""
     return differential_emf(pin_dbm, SOURCE_OHM)
@@ -127,7 +155,7 @@ def run_deck(env, name, body, analysis, vectors, with_logic):
         f".include {env['netlist']}\n"
         f"{standard_cell_include(header)}"
         f".include {ROOT}/spice/passives.spice\n"
-        f".include {ROOT}/spice/erdrive.spice\n"
+        f".include {top_level(folder)}\n"
         f".param source_ohm={SOURCE_OHM:.6g}\n"
         f".include {ROOT}/benches/erdrive_core.cir\n"
         f"{logic}{body}"

@@ -2,7 +2,8 @@ import argparse
 import sys
 
 from erdrive_run import (BenchError, code_at, crossing, emf_for_dbm, environment, input_dbm,
-                         output_dbm, run_deck, set_source_ohm, tone_lines, transient)
+                         output_dbm, run_deck, set_driver_ground_offset, set_source_ohm,
+                         tone_lines, transient)
 
 TONE_OUTPUT_DBM = 6.0
 TONE_TOLERANCE_DB = 0.2
@@ -77,8 +78,11 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--source-ohm", type=float, default=50.0,
                         help="tone source resistance a side, 50 ohm unless a mismatched source is modelled")
+    parser.add_argument("--driver-ground-mv", type=float, default=0.0,
+                        help="static offset of the driver's ground above the bias DAC's, in mV")
     options = parser.parse_args()
     set_source_ohm(options.source_ohm)
+    set_driver_ground_offset(options.driver_ground_mv * 1e-3)
     env = environment()
     tone, result, runs = start_up(env)
     print(f"tone_dbm = {result['pout_tone']:.3f}")

@@ -393,6 +393,43 @@ Bias disturbed by the large drive
    0.02 dB.
 
 
+Real-number model
+-----------------
+
+The model bench (benches/model.py) fits model/erdrive_model.sv at each corner from block
+simulations of the extracted core and then drives the transistors at the model's calibrated
+code. The figures below are from ``signoff sim signoff/erdrive.toml model`` runs at the named
+corner.
+
+Primary current counted twice
+   The first fit gave 23.2 dB of small-signal gain at tt and code 16, where the transistors
+   give about 17 dB. The model fed the difference of the two halves' drain currents into the
+   output side, whose bench drives a current through the primary from dp to dn. That loop
+   current is half the difference, which is the fundamental of one half alone. With the
+   model's primary current halved, the model and the transistors agree within 0.15 dB at tt.
+
+Comparator that never moved
+   The first detector deck took one decision, whose sign matched the comparator's state at the
+   operating point, so cmp never moved and its delay could not be read. The deck now takes a
+   second reading b on the other side of reading a and a second decision, and cmp must take
+   opposite levels at the two.
+
+Detector slower than the fit's window
+   At ss_cold, ss_hot and ff_cold the detector and hold_a had not come within 0.1% of their
+   final values before the end of their 40 ns steps, so the fit stopped. The equivalent time
+   constants are now taken at 1%, which the two-pole detector reaches well inside a step.
+
+Kickback read as a pedestal
+   At ff_cold the first deck read a pedestal of 33.6 mV on hold_b, because the latch rose on
+   the edge at which sample_b opened and the comparator's kickback fell inside the pedestal's
+   window. A held step of 20 ns now lies between reading b and the decision. The pedestals
+   read -0.27 and -0.15 mV there now.
+
+Hold acquisition mixed with detector settling
+   hold_a first tracked a detector that was still settling at reading a's level, so its time
+   constant included the detector's. The deck now holds reading a's level for 30 ns before
+   sample_a rises.
+
 Crossed corners
 ---------------
 
