@@ -7,7 +7,7 @@ import numpy as np
 
 from erdrive_run import (CARRIER, ROOT, SPICE_INIT, BenchError, bias_settling, environment,
                          ladder, ladder_start, standard_cell_include)
-from erdrive_measure import fundamental, read_wrdata
+from erdrive_measure import differential_emf, fundamental, read_wrdata
 from erdrive_measure.model_fit import (dac_weights, equivalent_time_constant, read_parameters,
                                        write_parameters)
 
@@ -28,6 +28,12 @@ BACK_DRIVES = [0.1e-3, 0.5e-3, 0.8e-3, 1.0e-3, 1.2e-3, 1.4e-3, 1.7e-3, 2.0e-3, 2
 BACK_START = 60e-9
 BACK_STEP = 70e-9
 BACK_WINDOW = 35e-9
+
+# tone ladder of the driver with its drains held at vdd, available power in dBm, for the
+# driver's own phase against drive
+DRIVER_DRIVES = [-36.0, -16.0, -12.0, -9.5, -7.5, -5.5, -3.5, -2.0]
+DRIVER_STEP = 70e-9
+DRIVER_WINDOW = 35e-9
 
 # Detector path steps: name, duration, rf_out peak amplitude, tap state, and which of sample_a,
 # sample_b and latch is high. The law is read at the end of each law step through the direct
@@ -210,6 +216,54 @@ def front(env, instances):
     operating = echoed(text, "code", 32)
     network = echoed(text, "input", 64)
     return {"drain": drain, "operating": operating, "network": network}
+
+
+def driver_phase(env, instances, network):
+    """Phase of the driver's differential drain current against the tone, and its amplitude,
+    over a tone ladder at code 16 with both drains held at vdd through meters.
+
+    The quasi-static transfer carries no phase, so this table gives the driver's share of the
+    AM-PM: its input capacitance and cascode pole move with drive.
+    """
+    circuit = list(instances.values())
+    line = rewire(rewire(instances["xdriver"], "dp", "dp_meter"), "dn", "dn_meter")
+    circuit[list(instances).index("xdriver")] = line
+    envelope = [(0.0, differential_emf(DRIVER_DRIVES[0], 50.0))]
+    for index, drive in enumerate(DRIVER_DRIVES[1:], 1):
+        start = BACK_START + index * DRIVER_STEP
+        envelope += [(start, differential_emf(DRIVER_DRIVES[index - 1], 50.0)),
+                     (start + 0.5e-9, differential_emf(drive, 50.0))]
+    envelope.append((1.0, differential_emf(DRIVER_DRIVES[-1], 50.0)))
+    points = ", ".join(f"{t:.6g}, {e:.6g}" for t, e in envelope)
+    stop = BACK_START + len(DRIVER_DRIVES) * DRIVER_STEP
+    data = folder_file(env, "driver_phase.data")
+    run_block_deck(
+        env, "driver_phase",
+        "\n".join(circuit) + "\n" + SUPPLIES + code_sources(BACK_CODE) + pin_sources()
+        + "vmeter_p vdd dp_meter 0\nvmeter_n vdd dn_meter 0\nrload rf_out 0 50\n"
+        + "rsource_p tone_p rf_inp 50\nrsource_n tone_n rf_inn 50\n"
+        + f"btone_p tone_p 0 v = pwl(time, {points}) * sin(6.283185307 * {CARRIER:.6g} * time)\n"
+        + f"btone_n tone_n 0 v = -pwl(time, {points}) * sin(6.283185307 * {CARRIER:.6g} * time)\n",
+        f"tran 40p {stop:.6g} 0 40p\nwrdata {data} v(tone_p) i(vmeter_p) i(vmeter_n)\n")
+    columns = read_columns(data)
+    time = columns["time"]
+    gain = network[(network[:, 0] == BACK_CODE) & (network[:, 1] == 0)][0]
+    magnitude = abs(complex(gain[2], gain[3]))
+    rows = []
+    for index, drive in enumerate(DRIVER_DRIVES):
+        end = BACK_START + (index + 1) * DRIVER_STEP
+        begin = end - DRIVER_WINDOW
+        cycles = int(np.floor(DRIVER_WINDOW * CARRIER))
+        tone = fundamental(time, columns["v(tone_p)"], CARRIER, begin, cycles)
+        # a meter's current flows into the drain, so half their difference is the primary's
+        current = fundamental(time, (columns["i(vmeter_p)"] - columns["i(vmeter_n)"]) / 2,
+                              CARRIER, begin, cycles)
+        rows.append((magnitude * 2 * abs(tone), abs(current),
+                     float(np.degrees(np.angle(current / tone)))))
+    phases = np.unwrap(np.radians([row[2] for row in rows]))
+    small = phases[0]
+    return [(amplitude, current, float(np.degrees(phase - small)))
+            for (amplitude, current, _), phase in zip(rows, phases)]
 
 
 def bias_time_constant(env, instances):
@@ -412,6 +466,7 @@ def fit(env):
     instances = erdrive_instances()
     measured = front(env, instances)
     tau_bias = bias_time_constant(env, instances)
+    driver_side = driver_phase(env, instances, measured["network"])
     output_side = back(env, instances)
     path = detector_path(env, instances)
 
@@ -436,6 +491,12 @@ def fit(env):
         entries.append((f"input_gain_phase_deg_{int(state)}", int(code),
                         float(np.degrees(np.angle(gain)))))
     entries += [("transfer_start", 0, TRANSFER_START), ("transfer_step", 0, TRANSFER_STEP)]
+    table = [(0.0, 0.0, 0.0)] + driver_side
+    for k, (amplitude, current, phase) in enumerate(table):
+        entries += [("driver_amplitude", k, amplitude), ("driver_phase_deg", k, phase)]
+    for amplitude, current, phase in driver_side:
+        print(f"fit: driver at {amplitude * 1e3:.2f} mV of gate swing gives {current * 1e3:.4f} mA "
+              f"at {phase:+.2f} degrees")
     entries += [("drain_current", k, float(i)) for k, i in enumerate(measured["drain"])]
     # the output side starts from no drive, where its output is zero
     first = output_side[0]
@@ -492,10 +553,19 @@ def run_model(env, parameters):
 
 
 def transistors(env, code, drives):
-    """Output power of the whole transmit path on transistors at a forced code."""
+    """Output power, supply power and output phase against the tone of the whole transmit path
+    on transistors at a forced code."""
     settled = bias_settling(env, code)
     points = ladder(env, code, list(drives) + [drives[0]], "transistors", ladder_start(settled))
+    columns = points["columns"]
+    phases = []
+    for begin, end in points["windows"][:len(drives)]:
+        cycles = int(np.floor((end - begin) * CARRIER))
+        output = fundamental(columns["time"], columns["v(rf_out)"], CARRIER, begin, cycles)
+        tone = fundamental(columns["time"], columns["v(tone_p)"], CARRIER, begin, cycles)
+        phases.append(float(np.degrees(np.angle(output / tone))))
     return (points["pout"][:len(drives)], points["power"][:len(drives)],
+            np.unwrap(phases, period=360),
             points["gain"][-1] - points["gain"][0])
 
 
@@ -511,7 +581,7 @@ def main():
     model = run_model(env, parameters)
     code = int(model["code"])
     drives = [model["pin_ss_dbm"], model["pin6_dbm"], model["pin8_dbm"]]
-    measured, supply, repeat = transistors(env, code, drives)
+    measured, supply, phases, repeat = transistors(env, code, drives)
     errors = []
     for label, drive, predicted, simulated in zip(("small signal", "+6 dBm", "+8 dBm"), drives,
                                                   (model["pout_ss_dbm"], model["pout6_dbm"],
@@ -529,6 +599,9 @@ def main():
     print(f"pout_err_db = {max(abs(error) for error in errors):.3f}")
     print(f"pae_p1db_pct = {model['pae_p1db_pct']:.2f}")
     print(f"ampm_deg = {model['ampm_deg']:.3f}")
+    # The transistors' phase is read at small signal and +6 dBm only, so it is a check of the
+    # model's figure and no row reads it.
+    print(f"ampm_transistors_deg = {abs(phases[1] - phases[0]):.3f}")
 
 
 if __name__ == "__main__":

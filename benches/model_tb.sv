@@ -26,7 +26,8 @@ module model_tb;
 
   cal_fsm logic_core (.*);
 
-  erdrive_model model (.*);
+  // a 0.5 ns step keeps the shortest time constant, the hold's, above one step at every corner
+  erdrive_model #(.STEP_NS(0.5)) model (.*);
 
   always #25 clk = ~clk;
 
@@ -105,7 +106,7 @@ module model_tb;
     gain_ss = pout_ss - pin_ss;
     pin = pin_ss;
     do begin
-      pin += 0.02;
+      pin += 0.05;
       gain = model.steady_output_dbm(pin, chosen, 1'b0) - pin;
       if (pin > pin_ss + 45.0) $fatal(1, "model_tb: the gain never falls 1 dB");
     end while (gain > gain_ss - 1.0);

@@ -32,6 +32,8 @@ module erdrive_model #(
   localparam int STACK_SUPPLY = 3;
   localparam int DETECTOR_AMPLITUDE = 4;
   localparam int DETECTOR_OUTPUT = 5;
+  localparam int DRIVER_AMPLITUDE = 6;
+  localparam int DRIVER_PHASE = 7;
 
   // fitted parameters, all read from PARAMETER_FILE
   real vdd, vpa, source_ohm, load_ohm;
@@ -46,7 +48,8 @@ module erdrive_model #(
   real drain_current_table[0:TABLE-1];
   int  stack_points;
   int  detector_points;
-  real curve[0:5][0:TABLE-1];
+  int  driver_points;
+  real curve[0:7][0:TABLE-1];
   real bias_supply[0:CODES-1];
   real tap_gain[0:1];
   real detector_rest, detector_time_constant_ns;
@@ -92,6 +95,11 @@ module erdrive_model #(
       if (index + 1 > detector_points) detector_points = index + 1;
     end
     else if (name == "detector_output") curve[DETECTOR_OUTPUT][index] = value;
+    else if (name == "driver_amplitude") begin
+      curve[DRIVER_AMPLITUDE][index] = value;
+      if (index + 1 > driver_points) driver_points = index + 1;
+    end
+    else if (name == "driver_phase_deg") curve[DRIVER_PHASE][index] = value;
     else if (name == "detector_rest") detector_rest = value;
     else if (name == "detector_time_constant_ns") detector_time_constant_ns = value;
     else if (name == "hold_time_constant_ns") hold_time_constant_ns = value;
@@ -120,9 +128,9 @@ module erdrive_model #(
       end
     end
     $fclose(file);
-    if (transfer_points < 2 || stack_points < 2 || detector_points < 2)
-      $fatal(1, "erdrive_model: %s lacks a table (%0d transfer, %0d stack, %0d detector points)",
-             path, transfer_points, stack_points, detector_points);
+    if (transfer_points < 2 || stack_points < 2 || detector_points < 2 || driver_points < 2)
+      $fatal(1, "erdrive_model: %s lacks a table (%0d transfer, %0d driver, %0d stack, %0d detector points)",
+             path, transfer_points, driver_points, stack_points, detector_points);
   endfunction
 
   // straight-line interpolation in a table of rising abscissae, held at its ends
@@ -178,7 +186,7 @@ module erdrive_model #(
     real middle;
     low = transfer_start;
     high = transfer_start + transfer_step * (transfer_points - 1);
-    repeat (40) begin
+    repeat (32) begin
       middle = 0.5 * (low + high);
       if (drain_current(middle) < idle) low = middle;
       else high = middle;
@@ -209,6 +217,12 @@ module erdrive_model #(
       sum += drain_current(bias + 0.5 * gate_amplitude * $cos(angle));
     end
     return 2.0 * sum / ANGLES;
+  endfunction
+
+  // the driver's own phase shift against its gate swing, from its input capacitance and
+  // cascode pole, which the quasi-static transfer does not carry
+  function automatic real driver_phase(real gate_swing);
+    return interpolate(DRIVER_AMPLITUDE, DRIVER_PHASE, driver_points, gate_swing);
   endfunction
 
   // input attenuator, coupling, gate tank and gate resistors, as a linear network
@@ -250,9 +264,11 @@ module erdrive_model #(
 
   function automatic real steady_phase_deg(real available_dbm, logic [4:0] trial_code);
     real bias;
+    real swing;
     bias = gate_bias(dac_idle_current(trial_code));
-    return input_gain_phase_deg[0][trial_code]
-           + stack_phase(driver_fundamental(gate_amplitude(available_dbm, 1'b0, trial_code), bias));
+    swing = gate_amplitude(available_dbm, 1'b0, trial_code);
+    return input_gain_phase_deg[0][trial_code] + driver_phase(swing)
+           + stack_phase(driver_fundamental(swing, bias));
   endfunction
 
   // both rails, with the detector path off as it is after calibration
@@ -301,6 +317,7 @@ module erdrive_model #(
   initial begin : start
     string path;
     transfer_points = 0;
+    driver_points = 0;
     stack_points = 0;
     detector_points = 0;
     comparator_offset = 0.0;
@@ -324,7 +341,8 @@ module erdrive_model #(
     bias = gate_bias(idle);
     primary_current = driver_fundamental(gate_amplitude(tone_dbm, att_in, code), bias);
     pout_dbm = power_dbm(stack_output(primary_current));
-    phase_deg = input_gain_phase_deg[att_in][code] + stack_phase(primary_current);
+    phase_deg = input_gain_phase_deg[att_in][code]
+                + driver_phase(gate_amplitude(tone_dbm, att_in, code)) + stack_phase(primary_current);
     supply_mw = 1e3 * (vdd * (driver_supply(gate_amplitude(tone_dbm, att_in, code), bias)
                               + bias_supply[code])
                        + vpa * stack_supply(primary_current));
@@ -345,11 +363,11 @@ module erdrive_model #(
   end
 
   // comparator, its output held in the SR latch until the next decision
-  always @(posedge latch) begin : decide
-    real difference;
-    difference = hold[0] - hold[1];
+  // The holds are read at the end of the decision time, as the StrongARM evaluates them behind
+  // its delay chain. sample_b opens on the latch edge, so they carry both pedestals by then.
+  always @(posedge latch) begin
     #(comparator_delay_ns);
-    cmp = comparator_sense * (difference + comparator_offset) > 0.0;
+    cmp = comparator_sense * (hold[0] - hold[1] + comparator_offset) > 0.0;
   end
 
 endmodule
