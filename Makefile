@@ -56,6 +56,15 @@ $(FLOW_GDS):
 flow-png: $(FLOW_GDS)
 	$(PYTHON_EXE) layout/render.py $(FLOW_GDS) doc/cal_fsm_routed.png --cell cal_fsm
 
+# cal_fsm around the real-number model at the four corners, and its reset test, as signoff runs them
+LOGIC_FOLDER := $(BUILD)/logic
+
+.PHONY: logic
+logic:
+	rm -rf $(LOGIC_FOLDER)
+	mkdir -p $(LOGIC_FOLDER)
+	SIGNOFF_DIR=$(LOGIC_FOLDER) python3 benches/logic.py
+
 # python packages that the benches, plots and tests import
 venv: $(VENV)/installed
 
@@ -134,4 +143,4 @@ model-parameters: rtl venv extracted
 
 # build/ also holds private run configurations, so only build outputs go
 clean:
-	rm -rf $(BUILD)/rtl $(BUILD)/signoff $(BUILD)/flow
+	rm -rf $(BUILD)/rtl $(BUILD)/signoff $(BUILD)/flow $(BUILD)/logic

@@ -125,6 +125,7 @@ The compression sweep forces each of the 32 codes at each corner and measures th
 | `make demo` | runs the whole circuit at the typical corner, prints the tone, the chosen code, the calibration time and the flatness, and writes doc/calibration.png |
 | `make layout`, `make extracted` | write build/layout/BLOCK.gds for the three drawn blocks, and their extracted and merged netlists in build/extracted/ |
 | `make layout-png` | draws doc/BLOCK_layout.png with KLayout |
+| `make logic` | runs cal_fsm around the real-number model at the four corners' parameters, and its reset test, in Icarus as the logic bench of the sign-off runs them (cases in tests/cases/logic_cases.csv, logs in build/logic) |
 | `make flow`, `make flow-png` | run cal_fsm through the OpenROAD flow and time it at the slow and fast corners (flow/run.sh), and draw doc/cal_fsm_routed.png |
 | `make sweep` | the 32-code compression sweep at the four corners into doc/sweep.csv and doc/sweep.png (about 65 minutes on four cores, not part of make test) |
 | `make source-match` | the whole circuit driven from a source of 15 dB return loss on either side of 50 ohm, at tt and ss_hot (not part of make test) |
