@@ -4,6 +4,9 @@ module model_tb;
 
   localparam real TONE_OUTPUT_DBM = 6.0;
   localparam real TONE_TOLERANCE_DB = 0.2;
+  // The transistor benches stop at three calibrations for their run time. The model is cheap,
+  // and at ss_hot its code moves with each correction, so it may take a few more.
+  localparam int CALIBRATIONS = 6;
   localparam real SMALL_SIGNAL_BELOW_TONE_DB = 24.0;
   localparam real STEP_DB = 6.02;
 
@@ -87,7 +90,8 @@ module model_tb;
       $display("model_tb: calibration %0d at %.3f dBm gives code %0d, %.3f dB from +6 dBm",
                calibrations, tone_dbm, chosen, miss);
       if (miss < TONE_TOLERANCE_DB && miss > -TONE_TOLERANCE_DB) break;
-      if (calibrations == 3) $fatal(1, "model_tb: the output stays %.3f dB from +6 dBm", miss);
+      if (calibrations == CALIBRATIONS)
+        $fatal(1, "model_tb: the output stays %.3f dB from +6 dBm", miss);
       tone_dbm += miss;
     end
 
