@@ -393,6 +393,27 @@ Bias disturbed by the large drive
    0.02 dB.
 
 
+Delay cell as a port buffer
+   The flow's port buffering put a clkdlybuf4s15_1 on cmp, and with no setup margin the repair
+   left it there, for 0.29 ns of slack at the slow corner. SETUP_SLACK_MARGIN = 0.5 makes the
+   repair after the clock tree size it up, and the slack is 0.60 ns.
+
+Clock period given to abc in picoseconds
+   The flow passed the SDC's period of 50 to abc, which reads picoseconds, so abc aimed at
+   50 ps. flow/config.mk sets ABC_CLOCK_PERIOD_IN_PS = 50000.
+
+Unconstrained ports passing the timing script
+   OpenSTA's check_setup returns 0 when it finds unconstrained ports and raises no error, so a
+   run could look clean without timing them. flow/timing.tcl fails when check_setup returns 0.
+
+Reset input without an input delay
+   A maximum delay on rst_n alone still left check_setup warning that the port had no input
+   delay. The SDC gives rst_n an input delay of 0 and keeps its hold path false.
+
+Time unit read as a float
+   OpenSTA reports its time unit as 9.9999997e-10, which is not equal to 1e-9. The timing
+   script checks that 1e-9 formats as 1.000 in the design's unit.
+
 Real-number model
 -----------------
 
@@ -429,6 +450,30 @@ Hold acquisition mixed with detector settling
    hold_a first tracked a detector that was still settling at reading a's level, so its time
    constant included the detector's. The deck now holds reading a's level for 30 ns before
    sample_a rises.
+
+Driver phase missing from the model
+   The first model took its phase from the output side alone and gave 1.05 degrees of AM-PM up
+   to +6 dBm at ss_hot, where the transistors' output moved 3.35 degrees between small signal
+   and +6 dBm. The quasi-static transfer carries no phase, while the driver's input capacitance
+   and cascode pole move with drive. A tone ladder of the driver with its drains held at vdd now
+   gives the driver's own phase against its gate swing, at code 16, and the model adds it. The
+   model then reads 3.79 degrees at ss_hot and 1.39 at tt, against 3.35 and 1.13 on the
+   transistors.
+
+Comparator reading the holds before the pedestal
+   The logic bench found three cases in 49 whose final code lay one or two codes below the
+   search on the model's settled decisions (tt at -2 dB and -4 mV, ff_cold at -2 dB and -4 mV,
+   and tt at -30 dB with no offset). The model's comparator took the holds on the latch edge,
+   which is the step in which sample_b falls, one step before hold_b's pedestal lands, so every
+   timed decision lacked that pedestal (76.5 uV at tt). The model now reads the holds at the
+   end of its decision time, as the StrongARM evaluates them behind its delay chain, and the
+   logic bench has no failure.
+
+Tone setting of the model at ss_hot
+   With the pedestal in the decision, the model's tone setting at ss_hot missed +6 dBm by
+   0.201 dB after three calibrations, because its code rose from 19 to 22 as the tone came
+   down. The model bench allows six calibrations, and takes four there. The transistor benches
+   keep their three for their run time.
 
 Crossed corners
 ---------------
