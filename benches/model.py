@@ -22,9 +22,10 @@ TRANSFER_STOP = 1.5
 TRANSFER_STEP = 0.005
 
 # ladder of the current through the primary from dp to dn, peak, in A
-# (+8 dBm out takes about 1.3 mA at typical, and the stack saturates from about 5 mA)
+# (+8 dBm out takes about 1.3 mA at typical, and the output comes within 0.2 dB of its
+# saturation at about 10 mA)
 BACK_DRIVES = [0.1e-3, 0.5e-3, 0.8e-3, 1.0e-3, 1.2e-3, 1.4e-3, 1.7e-3, 2.0e-3, 2.5e-3, 3.2e-3,
-               4.5e-3, 7e-3]
+               4.5e-3, 7e-3, 10e-3, 14e-3]
 BACK_START = 60e-9
 BACK_STEP = 70e-9
 BACK_WINDOW = 35e-9
