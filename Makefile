@@ -132,6 +132,21 @@ model-parameters: rtl venv extracted
 		  cat $(MODEL_FOLDER)/$$corner/erdrive_parameters.txt; } > model/parameters/$$corner.txt || exit 1; \
 	done
 
+# The model's long records, which run on the model alone and never in CI: the compression
+# curves of every code, the calibrated figures, and calibrations over tone and comparator offset
+# at each corner, two simulations at a time. The CSV files and doc/model_records.rst are written
+# even when a corner's tone setting does not calibrate, and the target then fails.
+RECORDS_FOLDER := $(BUILD)/records
+
+.PHONY: model-records datasheet-plots
+model-records: venv
+	python3 benches/model_records.py --commit "$$(git describe --always --dirty)" --jobs 2 \
+		--folder $(RECORDS_FOLDER) --doc doc $(MODEL_CORNERS)
+
+# plots of the recorded CSV files only, nothing simulated
+datasheet-plots: venv
+	python3 benches/datasheet_plots.py --doc doc
+
 # build/ also holds private run configurations, so only build outputs go
 clean:
-	rm -rf $(BUILD)/rtl $(BUILD)/signoff $(BUILD)/flow
+	rm -rf $(BUILD)/rtl $(BUILD)/signoff $(BUILD)/flow $(RECORDS_FOLDER)

@@ -128,12 +128,14 @@ The compression sweep forces each of the 32 codes at each corner and measures th
 | `make flow`, `make flow-png` | run cal_fsm through the OpenROAD flow and time it at the slow and fast corners (flow/run.sh), and draw doc/cal_fsm_routed.png |
 | `make sweep` | the 32-code compression sweep at the four corners into doc/sweep.csv and doc/sweep.png (about 65 minutes on four cores, not part of make test) |
 | `make source-match` | the whole circuit driven from a source of 15 dB return loss on either side of 50 ohm, at tt and ss_hot (not part of make test) |
+| `make model-records` | runs the real-number model with cal_fsm in Icarus at the four corners: the compression curves of all 32 codes, the figures at code 16 and at the calibrated code, and calibrations over tone and comparator offset, into doc/model_*.csv and doc/model_records.rst (two simulations at a time, not part of make test) |
+| `make datasheet-plots` | draws doc/flatness.png, doc/compression.png, doc/ampm.png and doc/calibration_sweep.png from the CSV files of `make model-records` |
 
 Each target builds what it needs, including the Python environment in build/venv from python/requirements.txt. `bash .ci/run` is what CI runs on a clean clone: it installs the system packages and then runs `make test`.
 
 ## Tools
 
-The project needs `signoff`, the project's sign-off command. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. The other tools are ngspice 45 with its Icarus co-simulation shim (ivlng), Icarus Verilog 13, Magic and netgen (through signoff), KLayout's Python module for the layout pictures, GNU make, Python 3.11 with numpy, matplotlib and pytest, and the SKY130 kit under $PDK_ROOT. The benches use the kit's combined device models, which signoff supplies, and the kit's sky130_fd_sc_hd cells at transistor level.
+The project needs `signoff`, the project's sign-off command. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. The other tools are ngspice 45 with its Icarus co-simulation shim (ivlng), Icarus Verilog 13, Magic and netgen (through signoff), KLayout's Python module for the layout pictures, GNU make, Python 3.11 with numpy, matplotlib, Pillow and pytest, and the SKY130 kit under $PDK_ROOT. The benches use the kit's combined device models, which signoff supplies, and the kit's sky130_fd_sc_hd cells at transistor level.
 
 ## CPU time
 
