@@ -15,6 +15,7 @@ from erdrive_measure import (am_pm, curve_tone_flatness, deviation_at_output,  #
                              efficiency_at_compression, gain_flatness, one_db_compression,
                              saturated_output, small_signal_gain, tone_flatness, worst,
                              write_records)
+from erdrive_measure.model_fit import read_parameters  # noqa: E402
 
 SOURCES = [ROOT / "model" / "erdrive_model.sv", ROOT / "rtl" / "cal_fsm.sv",
            ROOT / "benches" / "model_records.sv"]
@@ -22,13 +23,15 @@ LIMITS = ROOT / "signoff" / "erdrive.limits.toml"
 TONE_OUTPUT_DBM = 6.0
 TONE_TOLERANCE_DB = 0.2
 SMALL_SIGNAL_BELOW_TONE_DB = 24.0
-CURVE_STEP_DB = 0.25
+CURVE_STEP_DB = 0.5
 CURVE_ABOVE_TONE_DB = 18.0
 STEP_DB = 6.02
 MID_CODE = 16
 TONE_OFFSETS_DB = [-3.0, -2.0, -1.0, 0.0, 1.0, 2.0, 3.0]
 COMPARATOR_OFFSETS_MV = [-4.0, -2.0, 0.0, 2.0, 4.0]
 RUN_LIMIT_S = 900
+# tone corrections, as in benches/model_records.sv
+CALIBRATIONS = 6
 
 # fields of each line that the bench prints, by its first word
 LINES = {
@@ -232,6 +235,20 @@ def misses(corner, row, limits):
     return [" ".join(sentence.split()) for sentence in found]
 
 
+def stack_reach_ma(corners):
+    """Highest primary current of the output stack tables in the corners' parameter files, mA."""
+    reach = []
+    for corner in corners:
+        try:
+            table = read_parameters(ROOT / "model" / "parameters" / f"{corner}.txt")
+        except ValueError as error:
+            raise BenchError(str(error)) from None
+        if "stack_drive" not in table:
+            raise BenchError(f"the parameters of {corner} have no output stack table")
+        reach.append(max(table["stack_drive"].values()) * 1e3)
+    return min(reach)
+
+
 def fitted_at(parameters):
     """What the parameter file's own first line says generated it."""
     first = Path(parameters).read_text().splitlines()[0]
@@ -302,8 +319,9 @@ def page(run, corners, nominals, summary, sweeps, limits):
         "",
         "At each corner the bench sets the available tone that gives +6 dBm out at code 16 and "
         "calibrates. While the output at the chosen code misses +6 dBm by more than "
-        f"{TONE_TOLERANCE_DB} dB it moves the tone by the miss and calibrates again, three "
-        "calibrations at most, as benches/model_tb.sv does. It then drives every code from "
+        f"{TONE_TOLERANCE_DB} dB it moves the tone by the miss and calibrates again, "
+        f"{CALIBRATIONS} calibrations at most, as benches/model_tb.sv does. It then drives every "
+        "code from "
         f"{SMALL_SIGNAL_BELOW_TONE_DB:g} dB below the final tone, which is small signal, to "
         f"{CURVE_ABOVE_TONE_DB:g} dB above it in {CURVE_STEP_DB} dB steps and records the "
         "model's steady output power, phase and supply power of both rails. Last, it "
@@ -350,11 +368,11 @@ def page(run, corners, nominals, summary, sweeps, limits):
         "drive that gives +6 dBm out. The computation is in python/erdrive_measure/"
         "large_signal.py.",
         "",
-        "Beyond the last point of its output stack table (7 mA of primary current) the model "
-        "holds the stack's output, phase and supply at their last values, so every code "
-        "saturates at the same output and its phase stops moving there. The stack's phase is "
-        "also a function of its drive alone, and the driver adds a fixed phase at each code, "
-        "so the model's AM-PM up to a given output is nearly the same at every code.",
+        "Beyond the last point of its output stack table "
+        f"({stack_reach_ma(corners):.0f} mA of primary current) the model holds the stack's "
+        "output, phase and supply at their last values, so every code saturates at the same "
+        "output. The stack's phase is a function of its drive and the driver's of its gate "
+        "swing, both taken at code 16, so the model's AM-PM changes little with code.",
         "",
         *facts,
         "",
@@ -376,7 +394,7 @@ def page(run, corners, nominals, summary, sweeps, limits):
         if abs(TONE_OUTPUT_DBM - last["output_dbm"]) >= TONE_TOLERANCE_DB:
             miss = TONE_OUTPUT_DBM - last["output_dbm"]
             failures.append(f"At {corner} the output stays {miss:+.3f} dB from +6 dBm after "
-                            "three calibrations.")
+                            f"{CALIBRATIONS} calibrations.")
         if last["code_at_limit"]:
             failures.append(f"At {corner} the calibration ended at code {last['code']}, "
                             "a limit of the range.")

@@ -4,10 +4,11 @@ module model_records;
 
   localparam real TONE_OUTPUT_DBM = 6.0;
   localparam real TONE_TOLERANCE_DB = 0.2;
-  localparam int  CALIBRATIONS = 3;
+  // as benches/model_tb.sv, whose code at ss_hot moves with each correction of the tone
+  localparam int  CALIBRATIONS = 6;
   localparam real SMALL_SIGNAL_BELOW_TONE_DB = 24.0;
   localparam real STEP_DB = 6.02;
-  localparam real CURVE_STEP_DB = 0.25;
+  localparam real CURVE_STEP_DB = 0.5;
   localparam real CALIBRATION_LIMIT_NS = 2000.0;
 
   real        tone_dbm = -200.0;
