@@ -172,6 +172,15 @@ model-records: venv
 datasheet-plots: venv
 	python3 benches/datasheet_plots.py --doc doc
 
+# The datasheet's tables, from the sign-off run of erdrive left in build/signoff/erdrive and
+# from the model's records in doc/. SIGNOFF_RUN names that run in the tables.
+SIGNOFF_RUN ?= the last signoff run of signoff/erdrive.toml
+
+.PHONY: datasheet-tables
+datasheet-tables: venv
+	python3 benches/datasheet_tables.py --values $(BUILD)/signoff/erdrive/spec/values.csv \
+		--run "$(SIGNOFF_RUN)"
+
 # build/ also holds private run configurations, so only build outputs go
 clean:
 	rm -rf $(BUILD)/rtl $(BUILD)/signoff $(BUILD)/flow $(BUILD)/logic $(RECORDS_FOLDER)
