@@ -120,7 +120,7 @@ def nominal(image, folder, corner, parameters):
                        f"+curve_above_tone_db={CURVE_ABOVE_TONE_DB}"])
     if len(found["start_tone"]) != 1 or len(found["tone"]) != 1:
         raise BenchError(f"{corner}: the run did not print its tone once")
-    if not 1 <= len(found["calibration"]) <= 3:
+    if not 1 <= len(found["calibration"]) <= CALIBRATIONS:
         raise BenchError(f"{corner}: {len(found['calibration'])} calibrations")
     tone = found["tone"][0][0]
     calibrations = [dict(zip(["calibration", "tone_dbm", "code", "done", "code_at_limit",
