@@ -551,6 +551,42 @@ at least 50.9 mV/dB and settling within 33.9 ns, and the comparator a latch-to-c
 most 9.8 ns.
 
 
+Ground offset between the replica and the driver
+------------------------------------------------
+
+The replica that sets vb1 sits in bias_dac and the driver is a block of its own, so a static
+offset between their grounds, or a threshold gradient between them, moves the driver's current
+at every code. ``make replica-offset`` runs the whole bench with the driver's ground held above
+the bias DAC's by a voltage source in the erdrive top level that the bench writes into its run
+folder (benches/erdrive_run.py), on the extracted core, at tt and ss_hot. The calibration takes
+up the offset by moving the code, about 0.8 code per mV at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Driver ground above the bias DAC's
+     - tt: code, flatness after calibration
+     - ss_hot: code, flatness after calibration
+   * - -10 mV
+     - 14, 0.026 dB
+     - 16, 0.101 dB
+   * - 0 (sign-off run)
+     - 19, 0.047 dB
+     - 21, 0.081 dB
+   * - +5 mV
+     - 23, 0.035 dB
+     - 23, 0.109 dB
+   * - +10 mV
+     - 27, 0.027 dB
+     - not settled: codes 21, 25 and 26 over three calibrations, the last 0.21 dB above +6 dBm
+
+At +10 mV and ss_hot each correction of the tone moved the code by several steps, and the third
+calibration still missed the 0.2 dB window of the tone setting, although its code lay inside the
+range. The integration must therefore hold the driver's ground within 5 mV of the bias DAC's,
+which the datasheet states. The runs were made with ``signoff sim signoff/erdrive.toml
+whole_ground -D driver_ground_mv=N`` at commits a8720c4 to a61d155, which left the circuit and
+the whole bench unchanged.
+
 Source of 15 dB return loss
 ---------------------------
 
