@@ -422,9 +422,13 @@ and the plan. Its findings are numbered V1 to V8.
      - Margin on the code window and gain_flat_6dbm.
      - No fix in the circuit, because the specification puts the replica in the bias DAC. The
        code window keeps at least 6 codes of margin, and each block's layout brings its vss out
-       on wide metal so that the level above can join them at one point. The integration of the
-       two blocks is the next level's to check.
-     - Not covered by a bench. Listed in signoff/pending.
+       on wide metal so that the level above can join them at one point. The calibration takes
+       up a static offset by moving the code, and the datasheet asks the integration to hold
+       the driver's ground within 5 mV of the bias DAC's.
+     - ``make replica-offset``, whole bench with the driver's ground offset, extracted core:
+       codes 14 to 27 and flatness at most 0.109 dB from -10 to +10 mV at tt and from -10 to
+       +5 mV at ss_hot. At +10 mV and ss_hot the tone setting did not settle in three
+       calibrations (design notes, Ground offset between the replica and the driver).
    * - V6
      - The low-voltage cascode connection is a feedback loop (replica gate, cascode, vb1), which
        the plan said did not exist, and no bench showed its stability.
@@ -444,5 +448,8 @@ and the plan. Its findings are numbered V1 to V8.
      - The cascode's pole adds AM-PM, estimated at 1.1 degrees at tt and 2.7 at ss_hot up to
        +6 dBm.
      - Low. Uses most of the 3 degree stretch row.
-     - The real-number model is to carry the phase in its tables.
-     - Not built yet (the model is pending).
+     - The real-number model carries the driver's own phase against its gate swing and the
+       output side's phase against its drive, each from a block simulation at the corner.
+     - Model bench: AM-PM up to +6 dBm of 1.39 degrees at tt and 3.79 at ss_hot from the model,
+       1.13 and 3.19 degrees between small signal and +6 dBm on the transistors. The stretch
+       row am_pm holds at tt only.
