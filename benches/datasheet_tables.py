@@ -44,7 +44,7 @@ def results(values, run):
     table = read_values(values)
     limits = read_limits([LOCKED, CONFIGURATION])
     benches = read_benches([LOCKED, CONFIGURATION])
-    model = {row: bench == "model" for row, bench in benches.items()}
+    marks = {row: "M" for row, bench in benches.items() if bench == "model"}
     locked = [row for row, bench in spec_rows(LOCKED) if bench not in ONCE]
     once = [row for row, bench in spec_rows(LOCKED) if bench in ONCE]
     own = [row for row, _ in spec_rows(CONFIGURATION)]
@@ -54,7 +54,7 @@ def results(values, run):
         "Rows of the specification",
         "~~~~~~~~~~~~~~~~~~~~~~~~~~",
         "",
-        rst(table, locked, limits, model),
+        rst(table, locked, limits, marks),
         "Rows of the logic",
         "~~~~~~~~~~~~~~~~~",
         "",
@@ -62,7 +62,7 @@ def results(values, run):
         "Budgets of the design",
         "~~~~~~~~~~~~~~~~~~~~~",
         "",
-        rst(table, own, limits, model),
+        rst(table, own, limits, marks),
     ])
 
 

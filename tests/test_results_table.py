@@ -85,7 +85,7 @@ def test_configured_extraction_reads_as_extracted(tmp_path):
 def test_rst_table_marks_model_figures(tmp_path):
     values = write(tmp_path / "values.csv",
                    "gain,tt,17.5,dB,layout\npae,tt,26.7,%,schematic\npae,ss_hot,18.9,%,schematic\n")
-    text = rst(read_values(values), ["gain", "pae"], {"gain": "at least 10"}, {"pae": True})
+    text = rst(read_values(values), ["gain", "pae"], {"gain": "at least 10"}, {"pae": "M"})
     assert "   * - gain\n     - dB\n     - 17.5 E\n     -\n     -\n     -\n     - at least 10\n" in text
     assert "   * - pae\n     - %\n     - 26.7 M\n     -\n     - 18.9 M\n     -\n     -\n" in text
 
@@ -103,3 +103,10 @@ def test_benches_of_rows(tmp_path):
     assert read_benches([path]) == {"a": "model", "b": "gain"}
     with pytest.raises(ValueError):
         read_benches([tmp_path / "absent.toml"])
+
+
+def test_markdown_marks_given_rows(tmp_path):
+    values = write(tmp_path / "values.csv", "gain,tt,17.5,dB,layout\npae,tt,26.7,%,schematic\n")
+    text = markdown(read_values(values), ["gain", "pae"], marks={"pae": "M"})
+    assert "| gain | dB | 17.5 E |" in text
+    assert "| pae | % | 26.7 M |" in text

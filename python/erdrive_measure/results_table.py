@@ -66,8 +66,9 @@ def read_limits(paths):
     return limits
 
 
-def markdown(table, rows=None, limits=None):
-    """A markdown table of rows against the four corners, each figure marked with its view."""
+def markdown(table, rows=None, limits=None, marks=None):
+    """A markdown table of rows against the four corners, each figure marked with its view,
+    or with the mark that marks gives its row."""
     names = list(rows) if rows is not None else list(table)
     missing = [name for name in names if name not in table]
     if missing:
@@ -84,7 +85,8 @@ def markdown(table, rows=None, limits=None):
             if corner in table[name]:
                 values, unit, view = table[name][corner]
                 units.add(unit)
-                cells.append(", ".join(f"{value:.4g}" for value in values) + f" {VIEWS[view]}")
+                mark = (marks or {}).get(name) or VIEWS[view]
+                cells.append(", ".join(f"{value:.4g}" for value in values) + f" {mark}")
             else:
                 cells.append("")
         line = f"| {name} | {' '.join(sorted(u for u in units if u))} | " + " | ".join(cells) + " |"
@@ -113,15 +115,14 @@ def read_benches(paths):
     return benches
 
 
-def rst(table, rows, limits=None, model_benches=(), corners=CORNERS):
+def rst(table, rows, limits=None, marks=None, corners=CORNERS):
     """A reStructuredText list-table of rows against corners.
 
-    Each figure is marked with its view, and figures of the benches in model_benches with M.
+    Each figure is marked with its view, or with the mark that marks gives its row.
     """
     missing = [name for name in rows if name not in table]
     if missing:
         raise ValueError(f"no figures for {', '.join(missing)}")
-    model_benches = dict(model_benches)
     head = ["row", "unit", *corners] + (["limit"] if limits is not None else [])
     lines = [".. list-table::", "   :header-rows: 1", ""]
     lines.append("   * - " + "\n     - ".join(head))
@@ -131,7 +132,7 @@ def rst(table, rows, limits=None, model_benches=(), corners=CORNERS):
             if corner in table[name]:
                 values, unit, view = table[name][corner]
                 units.add(unit)
-                mark = "M" if model_benches.get(name) else VIEWS[view]
+                mark = (marks or {}).get(name) or VIEWS[view]
                 cells.append(", ".join(f"{value:.4g}" for value in values) + f" {mark}")
             else:
                 cells.append("")
