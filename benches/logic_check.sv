@@ -20,7 +20,6 @@ module logic_check #(
   localparam real TONE_OUTPUT_DBM = 6.0;
   localparam real TONE_TOLERANCE_DB = 0.2;
   localparam int  LEVEL_CALIBRATIONS = 8;
-  localparam real STEP_DB = 6.02;
   localparam real NO_TONE_DBM = -200.0;
 
   // checks beyond the settled search, as the runner numbers them
@@ -86,10 +85,6 @@ module logic_check #(
     end
   endtask
 
-  function automatic real flatness_db(real tone, logic [4:0] at_code);
-    return model.steady_output_dbm(tone, at_code, 1'b0) - tone
-           - model.steady_output_dbm(tone - STEP_DB, at_code, 1'b0) + (tone - STEP_DB);
-  endfunction
 
   function automatic int flattest_code(real tone);
     int  best;
@@ -97,29 +92,13 @@ module logic_check #(
     best = 0;
     smallest = 1e9;
     for (int k = 0; k < 32; k++)
-      if ($abs(flatness_db(tone, k)) < smallest) begin
-        smallest = $abs(flatness_db(tone, k));
+      if ($abs(model.steady_flatness_db(tone, k)) < smallest) begin
+        smallest = $abs(model.steady_flatness_db(tone, k));
         best = k;
       end
     return best;
   endfunction
 
-  // available tone that gives an output level at a code, by bisection
-  function automatic real drive_for_output(real level_dbm, logic [4:0] at_code);
-    real low;
-    real high;
-    real middle;
-    low = -60.0;
-    high = 20.0;
-    if (model.steady_output_dbm(high, at_code, 1'b0) < level_dbm)
-      $fatal(1, "logic_check: code %0d never reaches %.2f dBm", at_code, level_dbm);
-    repeat (50) begin
-      middle = 0.5 * (low + high);
-      if (model.steady_output_dbm(middle, at_code, 1'b0) < level_dbm) low = middle;
-      else high = middle;
-    end
-    return 0.5 * (low + high);
-  endfunction
 
   // The tone that gives +6 dBm at code 16, then corrected after each settled search until the
   // calibrated output lies within 0.2 dB of +6 dBm. The runner gives the comparator no offset.
@@ -128,7 +107,7 @@ module logic_check #(
     real        miss;
     logic [4:0] chosen;
     logic [4:0] decisions;
-    tone = drive_for_output(TONE_OUTPUT_DBM, 5'd16);
+    tone = model.steady_drive_dbm(TONE_OUTPUT_DBM, 5'd16);
     for (int calibrations = 1; calibrations <= LEVEL_CALIBRATIONS; calibrations++) begin
       settled_search(tone, chosen, decisions);
       miss = TONE_OUTPUT_DBM - model.steady_output_dbm(tone, chosen, 1'b0);
@@ -238,7 +217,8 @@ module logic_check #(
       record("final code next to the flattest code",
              int'(code) - flattest <= 1 && flattest - int'(code) <= 1,
              $sformatf("code %0d (%.4f dB), flattest %0d (%.4f dB)", code,
-                       flatness_db(tone, code), flattest, flatness_db(tone, flattest)));
+                       model.steady_flatness_db(tone, code), flattest,
+                       model.steady_flatness_db(tone, flattest)));
     end
     if (expect_kind == EXPECT_LIMIT)
       record("final code at an end of the range", code === 5'd0 || code === 5'd31,

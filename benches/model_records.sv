@@ -34,22 +34,6 @@ module model_records;
 
   always #25 clk = ~clk;
 
-  // available tone that gives an output level at a code, by bisection
-  function automatic real drive_for_output(real level_dbm, logic [4:0] at_code);
-    real low;
-    real high;
-    real middle;
-    low = -60.0;
-    high = 20.0;
-    if (model.steady_output_dbm(high, at_code, 1'b0) < level_dbm)
-      $fatal(1, "model_records: code %0d never reaches %.2f dBm", at_code, level_dbm);
-    repeat (50) begin
-      middle = 0.5 * (low + high);
-      if (model.steady_output_dbm(middle, at_code, 1'b0) < level_dbm) low = middle;
-      else high = middle;
-    end
-    return 0.5 * (low + high);
-  endfunction
 
   // One start-up calibration, reset held for four cycles first. A search that has not
   // finished by the limit is reported with finished low rather than stopping the run.
@@ -79,7 +63,7 @@ module model_records;
     real time_ns;
     real output_dbm;
     real high_dbm;
-    tone_dbm = drive_for_output(TONE_OUTPUT_DBM, 5'd16);
+    tone_dbm = model.steady_drive_dbm(TONE_OUTPUT_DBM, 5'd16);
     $display("start_tone %.6f", tone_dbm);
     for (int index = 1; index <= CALIBRATIONS; index++) begin
       calibrate(chosen, finished, at_limit, time_ns);

@@ -8,7 +8,6 @@ module model_tb;
   // and at ss_hot its code moves with each correction, so it may take a few more.
   localparam int CALIBRATIONS = 6;
   localparam real SMALL_SIGNAL_BELOW_TONE_DB = 24.0;
-  localparam real STEP_DB = 6.02;
 
   real        tone_dbm = -200.0;
   logic       clk = 1'b0;
@@ -34,28 +33,7 @@ module model_tb;
 
   always #25 clk = ~clk;
 
-  // available tone that gives an output level at a code, by bisection
-  function automatic real drive_for_output(real level_dbm, logic [4:0] at_code);
-    real low;
-    real high;
-    real middle;
-    low = -60.0;
-    high = 20.0;
-    if (model.steady_output_dbm(high, at_code, 1'b0) < level_dbm)
-      $fatal(1, "model_tb: code %0d never reaches %.2f dBm", at_code, level_dbm);
-    repeat (50) begin
-      middle = 0.5 * (low + high);
-      if (model.steady_output_dbm(middle, at_code, 1'b0) < level_dbm) low = middle;
-      else high = middle;
-    end
-    return 0.5 * (low + high);
-  endfunction
 
-  // gain at the tone less the gain 6.02 dB below it, at a code
-  function automatic real flatness(int at_code);
-    return model.steady_output_dbm(tone_dbm, at_code[4:0], 1'b0) - tone_dbm
-           - model.steady_output_dbm(tone_dbm - STEP_DB, at_code[4:0], 1'b0) + tone_dbm - STEP_DB;
-  endfunction
 
   // one start-up calibration, reset held for four cycles first
   task automatic calibrate(output logic [4:0] result, output real time_ns);
@@ -81,7 +59,7 @@ module model_tb;
     int calibrations;
 
     // tone from the output at code 16, then calibrations and corrections as a system makes them
-    #1 tone_dbm = drive_for_output(TONE_OUTPUT_DBM, 5'd16);
+    #1 tone_dbm = model.steady_drive_dbm(TONE_OUTPUT_DBM, 5'd16);
     calibrations = 0;
     forever begin
       calibrations++;
@@ -95,16 +73,17 @@ module model_tb;
       tone_dbm += miss;
     end
 
-    flat6 = flatness(chosen);
+    flat6 = model.steady_flatness_db(tone_dbm, chosen);
     step = 0.0;
     for (int neighbour = chosen - 1; neighbour <= chosen + 1; neighbour += 2)
-      if (neighbour >= 0 && neighbour <= 31 && $abs(flatness(neighbour) - flat6) > step)
-        step = $abs(flatness(neighbour) - flat6);
+      if (neighbour >= 0 && neighbour <= 31)
+        if ($abs(model.steady_flatness_db(tone_dbm, neighbour[4:0]) - flat6) > step)
+          step = $abs(model.steady_flatness_db(tone_dbm, neighbour[4:0]) - flat6);
 
     pin_ss = tone_dbm - SMALL_SIGNAL_BELOW_TONE_DB;
     pout_ss = model.steady_output_dbm(pin_ss, chosen, 1'b0);
-    pin6 = drive_for_output(6.0, chosen);
-    pin8 = drive_for_output(8.0, chosen);
+    pin6 = model.steady_drive_dbm(6.0, chosen);
+    pin8 = model.steady_drive_dbm(8.0, chosen);
 
     // output at 1 dB compression, past any expansion
     gain_ss = pout_ss - pin_ss;

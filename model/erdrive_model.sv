@@ -262,6 +262,29 @@ module erdrive_model #(
         gate_amplitude(available_dbm, attenuated, trial_code), bias)));
   endfunction
 
+  // available tone that gives an output level at a code, by bisection
+  function automatic real steady_drive_dbm(real level_dbm, logic [4:0] trial_code);
+    real low;
+    real high;
+    real middle;
+    low = -60.0;
+    high = 20.0;
+    if (steady_output_dbm(high, trial_code, 1'b0) < level_dbm)
+      $fatal(1, "erdrive_model: code %0d never reaches %.2f dBm", trial_code, level_dbm);
+    repeat (50) begin
+      middle = 0.5 * (low + high);
+      if (steady_output_dbm(middle, trial_code, 1'b0) < level_dbm) low = middle;
+      else high = middle;
+    end
+    return 0.5 * (low + high);
+  endfunction
+
+  // gain at the tone less the gain 6.02 dB below it, which the calibration sets to zero
+  function automatic real steady_flatness_db(real available_dbm, logic [4:0] trial_code);
+    return steady_output_dbm(available_dbm, trial_code, 1'b0) - available_dbm
+           - steady_output_dbm(available_dbm - 6.02, trial_code, 1'b0) + available_dbm - 6.02;
+  endfunction
+
   function automatic real steady_phase_deg(real available_dbm, logic [4:0] trial_code);
     real bias;
     real swing;
