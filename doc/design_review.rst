@@ -106,8 +106,9 @@ Findings on the plan
      - The stretch row pae_p1db is likely unmet. The 50 mW row still holds.
      - Stack budget of 26 mW, about 33 mW in all. The first cut spends 37 mW at +8 dBm, most of
        it in the 9 mA stack idle current.
-     - gain bench: 37.1 mW at +8 dBm at tt. PAE at P1dB comes from the model, which is not built
-       yet.
+     - gain bench: 37.1 mW at +8 dBm at tt on the first cut, 44.3 mW on the drawn core. Model
+       bench (sign-off run at 923bc98): PAE at P1dB of 26.7% at tt, where the stretch row holds,
+       27.5% at ss_cold, 18.7% at ss_hot and 32.4% at ff_cold.
 
 
 Findings R1 to R4, R6 and R9 were still open on the first cut. The repairs of the first cut's

@@ -2,7 +2,7 @@
 
 erdrive is a self-calibrating 915 MHz transmit driver for an industrial wireless sensor chip, built at transistor level on SKY130. A near-threshold class-AB driver expands its gain as the drive grows, and that expansion cancels the compression of a two-high class-AB stack of g5v0d10v5 devices. The driver's gate bias comes from a 5-bit current DAC, and a successive-approximation search sets it at every start-up so that the gain at the calibration tone equals the gain 6.02 dB below it. The search compares two held detector readings that are equal when the gain is flat, so the detector's law drops out.
 
-The core (driver, bias_dac and output_stack) is drawn, and every row of the specification is simulated with those three blocks extracted from their layouts. The attenuators, detector, holds and comparator are simulated from their schematics. Every figure that is not met yet, and every part that is not built yet (the real-number model, the logic's bench, the datasheet), is listed in `signoff/pending` with its reason.
+The core (driver, bias_dac and output_stack) is drawn, and every row of the specification is simulated with those three blocks extracted from their layouts. The attenuators, detector, holds and comparator are simulated from their schematics. A timed real-number model of the transmit path and the calibration loop (model/erdrive_model.sv) is fitted at each corner from block simulations of the extracted core and held to the transistors. The calibration logic has a self-checking bench around the model, a reset test and the stock OpenROAD flow. The datasheet, doc/datasheet.rst, is the integrator's reference. The figures that are not met, the input return loss at ss_hot and at ff_cold in the 6.02 dB state, are listed in `signoff/pending` with the three attempts behind them.
 
 ## Block diagram
 
@@ -29,7 +29,8 @@ cal_fsm (SystemVerilog) <-- cmp <-- comparator (StrongARM) <-- hold_a, hold_b <-
 | sample_hold | spice/sample_hold.spice | two matched transmission-gate channels with half-size dummies and MIM hold caps | schematic |
 | comparator | spice/comparator.spice | pfet-input StrongARM with an SR latch, its latch input delayed by ten kit delay cells and its tail grounded in reset | schematic |
 | erdrive | spice/erdrive.spice | the top level, with the lumped coils, transformer and match of spice/passives.spice (Q = 15) | |
-| cal_fsm | rtl/cal_fsm.sv | the calibration search, with rtl/cal_fsm_cosim.sv as its ngspice co-simulation wrapper | |
+| cal_fsm | rtl/cal_fsm.sv | the calibration search, with code_at_limit raised when it ends at code 0 or 31, and rtl/cal_fsm_cosim.sv as its ngspice co-simulation wrapper | RTL in Icarus, routed on sky130hd |
+| model | model/erdrive_model.sv | timed real-number model of gain against drive and code with AM-PM, the attenuators, detector, holds and comparator, with its parameters of the four corners in model/parameters/ | model |
 
 ## Layout
 
@@ -53,7 +54,7 @@ Magic's extraction gives every finger its own device. The whole circuit simulate
 
 ## Results
 
-All figures below come from one run of `signoff run signoff/erdrive.toml` on 2026-12-20 at commit 254680e, the run that `make test` makes, with driver, bias_dac and output_stack extracted from their layouts (merged netlists in build/extracted/) and the other blocks from their schematics. A figure is marked E where every block of its bench was extracted and S where its bench also holds a block simulated from its schematic, as signoff reports it. The first rows are the specification's, from function_typical to power_total. The rows after them are the design's own budgets for its blocks, and the two rows of mismatch (cal_error and cal_error_corners) give the bounds at three sigma below and above the mean of 30 fixed-seed samples.
+All figures below come from one run of `signoff run signoff/erdrive.toml` on 2026-12-20 at commit 923bc98, the run that `make test` makes, with driver, bias_dac and output_stack extracted from their layouts (merged netlists in build/extracted/) and the other blocks from their schematics. A figure is marked E where every block of its bench was extracted and S where its bench also holds a block simulated from its schematic, as signoff reports it, M where it comes from the real-number model, and L for the logic's bench and flow, which run once with no corner. The first rows are the specification's, from function_typical to flow_hold_slack. The rows after them are the design's own budgets, and the two rows of mismatch (cal_error and cal_error_corners) give the bounds at three sigma below and above the mean of 30 fixed-seed samples.
 
 | row | unit | tt | ss_cold | ss_hot | ff_cold | limit |
 |---|---|---|---|---|---|---|
@@ -68,6 +69,14 @@ All figures below come from one run of `signoff run signoff/erdrive.toml` on 202
 | stability_k |  | 264.3 S | 224.5 S | 619.7 S | 115.5 S | at least 1 |
 | stability_delta |  | 0.9578 S | 0.9598 S | 0.9603 S | 0.9529 S | at most 1 |
 | power_total | mW | 44.32 S |  |  |  | at most 50 |
+| model_agreement | dB | 0.147 M | 0.14 M | 0.255 M | 0.071 M | at most 0.5 |
+| pae_p1db | % | 26.74 M |  |  |  | at least 25 |
+| am_pm | deg | 1.387 M |  |  |  | at most 3 |
+| logic_bench |  | 0 L |  |  |  | at most 0 |
+| logic_reset |  | 0 L |  |  |  | at most 0 |
+| flow_violations |  | 0 L |  |  |  | at most 0 |
+| flow_setup_slack | ns | 0.5956 L |  |  |  | at least 0 |
+| flow_hold_slack | ns | 0.1574 L |  |  |  | at least 0 |
 | calibrated_code |  | 19 S | 18 S | 21 S | 16 S | at least 3, at most 28 |
 | code_step | dB | 0.029 S | 0.033 S | 0.063 S | 0.018 S | at most 0.08 |
 | gain_ladder_settled | dB | 0.0001 S | 0.0001 S | 0.0007 S | 0 S | at most 0.02 |
@@ -104,10 +113,14 @@ All figures below come from one run of `signoff run signoff/erdrive.toml` on 202
 | hold_droop_b | mV | 0.0002 S | 0.0002 S | 0.001 S | 0.0002 S | at least -0.5, at most 0.5 |
 | comparator_decision | ns | 2.232 S | 4.441 S | 2.838 S | 1.776 S | at most 10 |
 | latch_after_hold | ns | 4.228 S | 6.119 S | 6.129 S | 2.939 S | at least 2 |
+| model_calibrated_code |  | 21 M | 20 M | 22 M | 17 M | at least 3, at most 28 |
+| model_flatness | dB | 0.012 M | 0.03 M | 0.072 M | 0.013 M | at most 0.5 |
 | cal_error_corners | dB |  | -0.01929, 0.1115 S | -0.05937, 0.1567 S | -0.03204, 0.0727 S | at least -0.3, at most 0.3 |
 | comparator_in_time | ns | 6.617 S | 10.83 S | 9.168 S | 4.848 S | at most 20 |
 
-The run's verdict is SIGNOFF OPEN. Every row is met except the input return loss at ss_hot in both attenuator states and at ff_cold in the 6.02 dB state, which stay pending after three recorded attempts (doc/design_notes.rst, Input return loss against resistor spread), and the rows of the model, the logic's bench and its flow, which are not built yet. The chosen code lies between 16 and 21 at the four corners, and at six crossed corners of process, supply, temperature and passives the whole circuit calibrates to within 0.080 dB (doc/design_notes.rst, Crossed corners). From a source of 15 dB return loss on either side of 50 ohm the flatness after calibration stays within 0.118 dB at tt and ss_hot (`make source-match`).
+The run's verdict is SIGNOFF OPEN. Every row is met except the input return loss at ss_hot in both attenuator states and at ff_cold in the 6.02 dB state, which stay pending after three recorded attempts (doc/design_notes.rst, Input return loss against resistor spread). The stretch rows pae_p1db and am_pm are met at tt. The chosen code lies between 16 and 21 at the four corners, and at six crossed corners of process, supply, temperature and passives the whole circuit calibrates to within 0.080 dB (doc/design_notes.rst, Crossed corners). From a source of 15 dB return loss on either side of 50 ohm the flatness after calibration stays within 0.118 dB at tt and ss_hot (`make source-match`), and with the driver's ground up to 10 mV below or 5 mV above the bias DAC's it stays within 0.109 dB (`make replica-offset`, doc/design_notes.rst, Ground offset between the replica and the driver).
+
+The model bench fits the model from block simulations at each corner, runs its calibration in Icarus with cal_fsm, and drives the transistors at the model's code. The model's output power lies within 0.255 dB of the transistors' at small signal, +6 and +8 dBm at every corner, and its supply power at +8 dBm within 0.8%. The model's records (`make model-records`, doc/model_records.rst) give the compression curves of all 32 codes, the output at 1 dB compression (11.95 dBm at tt, 9.26 dBm at ss_hot at the calibrated code) and the calibration over tone level and comparator offset.
 
 ![calibration at the typical corner](doc/calibration.png)
 
@@ -130,6 +143,9 @@ The compression sweep forces each of the 32 codes at each corner and measures th
 | `make sweep` | the 32-code compression sweep at the four corners into doc/sweep.csv and doc/sweep.png (about 65 minutes on four cores, not part of make test) |
 | `make source-match` | the whole circuit driven from a source of 15 dB return loss on either side of 50 ohm, at tt and ss_hot (not part of make test) |
 | `make model-records` | runs the real-number model with cal_fsm in Icarus at the four corners: the compression curves of all 32 codes, the figures at code 16 and at the calibrated code, and calibrations over tone and comparator offset, into doc/model_*.csv and doc/model_records.rst (two simulations at a time, not part of make test) |
+| `make model-parameters` | runs the model bench at the four corners and writes the fitted parameters into model/parameters/, for the logic bench and the records |
+| `make replica-offset` | the whole circuit with the driver's ground 10 mV above and below the bias DAC's, at tt and ss_hot (not part of make test) |
+| `make datasheet-tables` | writes doc/datasheet_results.rst from the sign-off run left in build/signoff/erdrive and doc/datasheet_flatness.rst from the model's records |
 | `make datasheet-plots` | draws doc/flatness.png, doc/compression.png, doc/ampm.png and doc/calibration_sweep.png from the CSV files of `make model-records` |
 
 Each target builds what it needs, including the Python environment in build/venv from python/requirements.txt. `bash .ci/run` is what CI runs on a clean clone: it installs the system packages and then runs `make test`.
@@ -144,14 +160,17 @@ The wall time of one run of each bench at each corner, taken from the run folder
 
 | bench | what it simulates | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
-| whole | tone search, one to three calibrations | 617 s | 626 s | 886 s | 401 s |
-| gain | tone search, one to three calibrations, ladders at the chosen code and both neighbours | 986 s | 960 s | 1090 s | 649 s |
-| detector | one mismatch sample, trim search | 18 to 48 s a sample, 30 s on average, over the 120 samples of the four corners | | | |
-| stability | 64 S-parameter sweeps | 12 s | 12 s | 11 s | 26 s |
-| stack | one ladder | 25 s | 38 s | 25 s | 20 s |
-| vb1_settling | one transient | 55 s | 50 s | 46 s | 44 s |
+| whole | tone search, one to three calibrations | 516 s | 543 s | 865 s | 280 s |
+| gain | tone search, one to three calibrations, ladders at the chosen code and both neighbours | 858 s | 852 s | 1140 s | 610 s |
+| detector | one mismatch sample, trim search | 16 to 55 s a sample, 32 s on average, over the 120 samples of the four corners | | | |
+| stability | 64 S-parameter sweeps | 13 s | 13 s | 12 s | 31 s |
+| stack | one ladder | 24 s | 25 s | 22 s | 22 s |
+| vb1_settling | one transient | 40 s | 39 s | 45 s | 40 s |
 | vb1_loop | AC loop gain at three codes | 1 s | 1 s | 1 s | 1 s |
-| detector_slope | one transient | 60 s | 53 s | 61 s | 60 s |
-| comparator | offset search and timing transients | 60 s | 61 s | 59 s | 64 s |
+| detector_slope | one transient | 50 s | 48 s | 49 s | 49 s |
+| comparator | offset search and timing transients | 61 s | 61 s | 63 s | 75 s |
+| model | block simulations for the fit, the model's calibration in Icarus, one transistor ladder | 254 s | 251 s | 268 s | 297 s |
+| logic | 49 cases of cal_fsm around the model and the reset test, two Icarus runs at a time | 79 s | | | |
+| flow | the OpenROAD flow of cal_fsm on two cores, and its timing at two corners | 176 s | | | |
 
 The spec check of that run took 1816 s of wall time with six cores (`-j 6`), most of it in the four gain benches and the 120 detector samples. The three block configurations take about a minute each. `bash .ci/run` on a clean clone at commit 9093d52 took 1602 s in all on the 8 cores, 1266 s of it in the spec check of signoff/erdrive.toml, and gave the same figures.
