@@ -39,12 +39,11 @@ def read_values(path):
     return table
 
 
-def read_limits(paths):
-    """{row: 'at least A, at most B'} from the [[spec]] entries of configuration files.
+def spec_entries(paths):
+    """(path, entry) for each [[spec]] entry of configuration files, in order.
 
-    A file that is missing or not TOML fails, and so does a row named twice with other bounds.
+    A file that is missing or not TOML fails.
     """
-    limits = {}
     for path in paths:
         path = Path(path)
         if not path.exists():
@@ -54,15 +53,25 @@ def read_limits(paths):
         except tomllib.TOMLDecodeError as error:
             raise ValueError(f"{path}: {error}") from None
         for spec in data.get("spec", []):
-            words = []
-            if "min" in spec:
-                words.append(f"at least {spec['min']:g}")
-            if "max" in spec:
-                words.append(f"at most {spec['max']:g}")
-            text = ", ".join(words)
-            if spec["name"] in limits and limits[spec["name"]] != text:
-                raise ValueError(f"{path}: row {spec['name']} has two sets of bounds")
-            limits[spec["name"]] = text
+            yield path, spec
+
+
+def read_limits(paths):
+    """{row: 'at least A, at most B'} from the [[spec]] entries of configuration files.
+
+    A file that is missing or not TOML fails, and so does a row named twice with other bounds.
+    """
+    limits = {}
+    for path, spec in spec_entries(paths):
+        words = []
+        if "min" in spec:
+            words.append(f"at least {spec['min']:g}")
+        if "max" in spec:
+            words.append(f"at most {spec['max']:g}")
+        text = ", ".join(words)
+        if spec["name"] in limits and limits[spec["name"]] != text:
+            raise ValueError(f"{path}: row {spec['name']} has two sets of bounds")
+        limits[spec["name"]] = text
     return limits
 
 
@@ -99,19 +108,11 @@ def markdown(table, rows=None, limits=None, marks=None):
 def read_benches(paths):
     """{row: bench} from the figures of the [[spec]] entries of configuration files."""
     benches = {}
-    for path in paths:
-        path = Path(path)
-        if not path.exists():
-            raise ValueError(f"{path} is missing")
-        try:
-            data = tomllib.loads(path.read_text())
-        except tomllib.TOMLDecodeError as error:
-            raise ValueError(f"{path}: {error}") from None
-        for spec in data.get("spec", []):
-            bench = spec["figure"].split(".")[0]
-            if benches.get(spec["name"], bench) != bench:
-                raise ValueError(f"{path}: row {spec['name']} reads two benches")
-            benches[spec["name"]] = bench
+    for path, spec in spec_entries(paths):
+        bench = spec["figure"].split(".")[0]
+        if benches.get(spec["name"], bench) != bench:
+            raise ValueError(f"{path}: row {spec['name']} reads two benches")
+        benches[spec["name"]] = bench
     return benches
 
 
