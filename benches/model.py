@@ -592,6 +592,9 @@ def main():
               f"transistors {simulated:.3f} dBm, model less transistors {predicted - simulated:+.3f} dB")
     print(f"supply at +8 dBm: model {model['supply8_mw']:.2f} mW, transistors {supply[2]:.2f} mW")
     print(f"transistor ladder: small signal repeated at the end moves the gain by {repeat:+.4f} dB")
+    print("figures from the model: code, tone_dbm, time_ns, flat6_db, step_db, pae_p1db_pct "
+          "and ampm_deg; pout_err_db is the model less the transistors; ampm_transistors_deg "
+          "is the transistors'")
     print(f"code = {code}")
     print(f"tone_dbm = {model['tone_dbm']:.3f}")
     print(f"time_ns = {model['time_ns']:.1f}")
