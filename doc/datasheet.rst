@@ -184,17 +184,18 @@ The search runs from the most significant bit down. Each trial code takes three 
 
 The sequence is two cycles of reset synchroniser, two cycles for the bias to settle, five
 trials of three cycles, and one cycle that applies the chosen code with both attenuators at
-0 dB, raises done and turns the detector off. done rises 20 clock edges after the reset
-release, which the whole-circuit bench measures at 975 ns. After done the detector path draws
-no current and the code stays until the next reset.
+0 dB and raises done. done rises 20 clock edges after the reset
+release, which the whole-circuit bench measures at 975 ns. det_en falls with done, which turns
+the envelope detector off, and the code stays until the next reset.
 
 Calibration status
 ~~~~~~~~~~~~~~~~~~
 
 code_at_limit rises with done when the search ended at code 0 or at code 31. That happens only
-when all five decisions went the same way, which a usable tone never gives at any corner. The
-calibrated code lies between 3 and 28 at every corner, three codes or more from either end
-(calibrated_code in the results). With code_at_limit high the part is not calibrated. The usual
+when all five decisions went the same way. With the tone within 2 dB of its level and a
+comparator offset of up to 4 mV no calibration of the model ends there, and the transistors
+calibrate to codes 16 to 21 at the four corners (calibrated_code in the results). With
+code_at_limit high the part is not calibrated. The usual
 causes are a missing tone or a tone far from its level, and the system should correct the tone
 and calibrate again. Without a tone the chosen code is arbitrary, and code_at_limit is high only
 when the comparator's offset decides every trial the same way.
@@ -216,9 +217,10 @@ Every figure below names the run that made it and says whether it comes from the
 circuit with the core extracted from its layout (E), from a bench that also holds blocks
 simulated from their schematics (S), or from the real-number model (M).
 
-The summary below takes each figure at the typical corner and at the corner where it is
-worst. The transistor figures and the model rows come from ``signoff run signoff/erdrive.toml`` at commit 923bc98 on 2026-12-20, the records from
-``make model-records`` at commit 184bcd3 (doc/model_records.rst).
+The summary below takes each figure at the typical corner and at the corner where it is worst.
+The transistor figures and the model rows come from ``signoff run signoff/erdrive.toml`` at
+commit 923bc98 on 2026-12-20, the records from ``make model-records`` at commit 184bcd3
+(doc/model_records.rst).
 
 .. list-table::
    :header-rows: 1
@@ -345,11 +347,11 @@ AM-PM
 AM-PM at the calibrated code from the model. The model adds the driver's own phase against its
 gate swing and the output side's phase against its drive, each taken from a block simulation at
 the corner. Up to +6 dBm the model bench reads 1.39 degrees at tt, 2.04 at ss_cold, 3.79 at
-ss_hot and 0.82 at ff_cold, while the transistors' output phase moves 1.13, 1.80, 3.19 and
-0.75 degrees between small signal and +6 dBm (``signoff run signoff/erdrive.toml`` at commit 923bc98 on 2026-12-20). The model reads up to 0.6 degrees
-high. Its driver table is taken at code 16 with the drains held at vdd, and the transistors'
-figure comes from two drive points only. The stretch row
-am_pm (3 degrees) is judged at tt only, and ss_hot exceeds it.
+ss_hot and 0.82 at ff_cold, while the transistors' output phase moves 1.13, 1.80, 3.19 and 0.75
+degrees between small signal and +6 dBm (``signoff run signoff/erdrive.toml`` at commit 923bc98
+on 2026-12-20). The model reads up to 0.6 degrees high. Its driver table is taken at code 16
+with the drains held at vdd, and the transistors' figure comes from two drive points only. The
+stretch row am_pm (3 degrees) is judged at tt only, and ss_hot exceeds it.
 
 Calibration over tone and offset
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -360,24 +362,25 @@ Calibration over tone and offset
 ``make model-records`` calibrates the model once at each tone from 3 dB below to 3 dB above the
 level that gives +6 dBm, with comparator offsets of -4 to +4 mV (the comparator's offset sigma
 is about 1.2 mV), 140 cases at the four corners. Within 2 dB of the tone's level every case
-calibrates to within 0.21 dB of flatness at the tone, and none ends at a limit. At 3 dB below the level a +4 mV offset
-drives the search to code 31 at ss_cold, ss_hot and ff_cold, and at 3 dB above it at ss_cold
-the search also ends at code 31, with -0.92 dB of flatness. There the detector's input reaches
-the level at which its output meets its floor (0.18 V at ss_cold in the model's fitted law), so
-the offset decides every trial. code_at_limit flags each
-of these four cases. The tone should therefore be set within 2 dB of its level, which the
-tone setting described in `Normal operation`_ does to within 0.2 dB.
+calibrates to within 0.21 dB of flatness at the tone, and none ends at a limit. At 3 dB below
+the level a +4 mV offset drives the search to code 31 at ss_cold, ss_hot and ff_cold, and at 3
+dB above it at ss_cold the search also ends at code 31, with -0.92 dB of flatness. There the
+detector's input reaches the level at which its output meets its floor (0.18 V at ss_cold in the
+model's fitted law), so the offset decides every trial. code_at_limit flags each of these four
+cases. The tone should therefore be set within 2 dB of its level, which the tone setting
+described in `Normal operation`_ does to within 0.2 dB.
 
 Results at every corner
 ~~~~~~~~~~~~~~~~~~~~~~~
 
 The tables below give every row of the specification and every budget of the design at every
-corner, from ``signoff run signoff/erdrive.toml`` at commit 923bc98 on 2026-12-20, with driver, bias_dac and output_stack extracted from their layouts and the
-other blocks from their schematics. A figure is marked E where every block of its bench was
-extracted, S where its bench also holds a block simulated from its schematic, and M where it
-comes from the model (model_agreement compares the model with the transistors). The rows of the
-logic run once with no corner. The two rows of mismatch give the bounds at three sigma below
-and above the mean of 30 fixed-seed samples.
+corner, from ``signoff run signoff/erdrive.toml`` at commit 923bc98 on 2026-12-20, with driver,
+bias_dac and output_stack extracted from their layouts and the other blocks from their
+schematics. A figure is marked E where every block of its bench was extracted, S where its bench
+also holds a block simulated from its schematic, and M where it comes from the model
+(model_agreement compares the model with the transistors). The rows of the logic run once with
+no corner. The two rows of mismatch give the bounds at three sigma below and above the mean of
+30 fixed-seed samples.
 
 .. include:: datasheet_results.rst
 
@@ -385,8 +388,8 @@ Layout
 ------
 
 The core is drawn by Magic scripts from the kit's device generators and passes the kit's
-KLayout rule deck, Magic's full rules and LVS (``signoff run`` of signoff/driver.toml,
-signoff/bias_dac.toml and signoff/output_stack.toml).
+KLayout rule deck, Magic's full rules and LVS, as ``signoff run`` of signoff/driver.toml,
+signoff/bias_dac.toml and signoff/output_stack.toml checks them in ``make test``.
 
 .. list-table::
    :header-rows: 1
@@ -416,12 +419,12 @@ signoff/bias_dac.toml and signoff/output_stack.toml).
 Calibration logic
 -----------------
 
-cal_fsm (rtl/cal_fsm.sv) goes through the stock OpenROAD flow on sky130hd with the
-configuration in flow/, started by ``bash flow/run.sh``, which then times the routed block with
-OpenSTA at ss_n40C_1v60 and at ff_n40C_1v95, each alone, with the flow's parasitics and a 5%
-derate. In ``signoff run signoff/erdrive.toml`` at commit 923bc98 on 2026-12-20 the block was routed with no violation, its worst setup slack was 0.596 ns at
-the slow corner and its worst hold slack 0.157 ns at the fast corner. It has 116 cells, taps
-and fillers aside, in a core of 3103 um2.
+cal_fsm (rtl/cal_fsm.sv) goes through the stock OpenROAD flow on sky130hd with the configuration
+in flow/, started by ``bash flow/run.sh``, which then times the routed block with OpenSTA at
+ss_n40C_1v60 and at ff_n40C_1v95, each alone, with the flow's parasitics and a 5% derate. In
+``signoff run signoff/erdrive.toml`` at commit 923bc98 on 2026-12-20 the block was routed with
+no violation, its worst setup slack was 0.596 ns at the slow corner and its worst hold slack
+0.157 ns at the fast corner. It has 116 cells, taps and fillers aside, in a core of 3103 um2.
 
 The logic's self-checking bench (benches/logic_check.sv) runs cal_fsm against the model at the
 four corners' parameters over 49 cases of tone level and comparator offset
