@@ -99,7 +99,9 @@ Findings on the plan
      - Drive ladders in one transient, 100 ns a point, a detector search of six steps, and the
        CPU time of every bench written down.
      - The CPU time of each bench at tt is in the README. The sign-off run took 37 to 41 minutes
-       on 8 cores without the model, flow and faults, over the 30-minute aim.
+       on 8 cores without the model, flow and faults, over the 30-minute aim, on the first cut.
+       ``bash .ci/run`` on a clean clone at commit 28c4caa, with the model, logic, flow and
+       faults, took 37.5 minutes, over the 30-minute aim and within 45.
    * - R10
      - The Q = 15 match loses 0.45 to 0.9 dB, so the stack needs more than its 20 mW line, and
        PAE at P1dB is below the stretch row.

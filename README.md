@@ -173,4 +173,4 @@ The wall time of one run of each bench at each corner, taken from the run folder
 | logic | 49 cases of cal_fsm around the model and the reset test, two Icarus runs at a time | 79 s | | | |
 | flow | the OpenROAD flow of cal_fsm on two cores, and its timing at two corners | 176 s | | | |
 
-The spec check of that run took 1479 s of wall time with six cores (`-j 6`), most of it in the four gain benches and the 120 detector samples, and its three planted faults another 523 s. The three block configurations take about a minute each.
+The spec check of that run took 1479 s of wall time with six cores (`-j 6`), most of it in the four gain benches and the 120 detector samples, and its three planted faults another 523 s. The three block configurations take about a minute each. `bash .ci/run` on a clean clone at commit 28c4caa took 2250 s in all on the 8 cores, 1426 s of it in the spec check of signoff/erdrive.toml and 553 s in its faults, and gave the same figures.
