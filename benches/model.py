@@ -111,7 +111,7 @@ def pin_sources(**levels):
     return "".join(f"v{pin} {pin} 0 {{vdd*{levels.get(pin, 0)}}}\n" for pin in pins)
 
 
-def run_block_deck(env, name, body, control, data=None):
+def run_block_deck(env, name, body, control):
     """Run one deck of blocks with the corner's header and netlist, return its log text."""
     folder = env["folder"]
     deck = folder / f"{name}.sp"
