@@ -2,7 +2,7 @@ BUILD := build
 VENV := $(BUILD)/venv
 RTL_SOURCES := rtl/cal_fsm_cosim.sv rtl/cal_fsm.sv
 CONFIGURATIONS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-DEMO_RUN := $(BUILD)/signoff/erdrive.sim.whole/spec/whole/tt
+DEMO_RUN := $(BUILD)/signoff/erdrive-915.sim.whole/spec/whole/tt
 
 # the benches run "python3", which must find the project's packages
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
@@ -94,7 +94,7 @@ demo: rtl venv extracted
 # then fails.
 SWEEP_CORNERS := tt ss_cold ss_hot ff_cold
 SWEEP_CODES := 0-31
-SWEEP_FOLDER := $(BUILD)/signoff/erdrive.sim.sweep
+SWEEP_FOLDER := $(BUILD)/signoff/erdrive-915.sim.sweep
 SWEEP_LOG := $(BUILD)/sweep.log
 comma := ,
 empty :=
@@ -146,7 +146,7 @@ replica-offset: rtl venv extracted
 # the extracted core. They are committed for the logic bench and the model's records, which run
 # on the model alone.
 MODEL_CORNERS := tt ss_cold ss_hot ff_cold
-MODEL_FOLDER := $(BUILD)/signoff/erdrive.sim.model/spec/model
+MODEL_FOLDER := $(BUILD)/signoff/erdrive-915.sim.model/spec/model
 
 .PHONY: model-parameters
 model-parameters: rtl venv extracted
@@ -172,13 +172,13 @@ model-records: venv
 datasheet-plots: venv
 	python3 benches/datasheet_plots.py --doc doc
 
-# The datasheet's tables, from the sign-off run of erdrive left in build/signoff/erdrive and
+# The datasheet's tables, from the sign-off run of erdrive left in build/signoff/erdrive-915 and
 # from the model's records in doc/. SIGNOFF_RUN names that run in the tables.
 SIGNOFF_RUN ?= the last signoff run of signoff/erdrive.toml
 
 .PHONY: datasheet-tables
 datasheet-tables: venv
-	python3 benches/datasheet_tables.py --values $(BUILD)/signoff/erdrive/spec/values.csv \
+	python3 benches/datasheet_tables.py --values $(BUILD)/signoff/erdrive-915/spec/values.csv \
 		--run "$(SIGNOFF_RUN)"
 
 # build/ also holds private run configurations, so only build outputs go

@@ -26,8 +26,10 @@ vtap tap_src 0 {vdd}
 ven en_src 0 {vdd}
 xbuf_tap tap_src 0 0 vdd vdd att_tap sky130_fd_sc_hd__buf_2
 xbuf_en en_src 0 0 vdd vdd det_en sky130_fd_sc_hd__buf_2
+vband band_src 0 {vdd*band_select}
+xbuf_band band_src 0 0 vdd vdd band sky130_fd_sc_hd__buf_2
 xtap rf_out det_in att_tap vdd 0 tap_atten
-xdet det_in v_det_level ib_det det_en vdd 0 envelope_det
+xdet det_in v_det_level ib_det det_en band vdd 0 envelope_det
 * the second hold channel that the detector drives
 cdet_load v_det_level 0 1p
 

@@ -40,6 +40,8 @@ vsa sa_src 0 pwl(0 {vdd} 80n {vdd} 80.1n 0 150n 0 150.1n {vdd} 185n {vdd} 185.1n
 vsb sb_src 0 pwl(0 {vdd} 80n {vdd} 80.1n 0 150n 0 150.1n {vdd} 185n {vdd} 185.1n 0 300n 0 300.1n {vdd} 350n {vdd} 350.1n 0)
 vlatch latch_src 0 0
 xbuf_en en_src 0 0 vdd vdd det_en sky130_fd_sc_hd__buf_2
+vband band_src 0 {vdd*band_select}
+xbuf_band band_src 0 0 vdd vdd band sky130_fd_sc_hd__buf_2
 xbuf_tap tap_src 0 0 vdd vdd att_tap sky130_fd_sc_hd__buf_2
 xbuf_sa sa_src 0 0 vdd vdd sample_a sky130_fd_sc_hd__buf_2
 xbuf_sb sb_src 0 0 vdd vdd sample_b sky130_fd_sc_hd__buf_2
@@ -47,7 +49,7 @@ xbuf_latch latch_src 0 0 vdd vdd latch sky130_fd_sc_hd__buf_2
 
 * detector path, the comparator held in reset as the holds' load
 xtap rf_out det_in att_tap vdd 0 tap_atten
-xdet det_in v_det ib_det det_en vdd 0 envelope_det
+xdet det_in v_det ib_det det_en band vdd 0 envelope_det
 xsh v_det hold_a hold_b sample_a sample_b vdd 0 sample_hold
 xcmp hold_a hold_b latch cmp vdd 0 comparator
 

@@ -23,8 +23,8 @@ vsource_n source_n 0 dc 0 ac -0.5
 rsource_p source_p ap 50
 rsource_n source_n an 50
 xdriver ap an gp gn dp dn vb1 vcas vss driver
-xgate_coil_p gp vb1 coil l=15n
-xgate_coil_n gn vb1 coil l=15n
+xgate_coil_p gp vb1 coil l={gate_coil}
+xgate_coil_n gn vb1 coil l={gate_coil}
 vmeter_p vdd dp 0
 vmeter_n vdd dn 0
 

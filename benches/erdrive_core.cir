@@ -12,5 +12,9 @@ rsource_p tone_p rf_inp {source_ohm}
 rsource_n tone_n rf_inn {source_ohm}
 
 xdut rf_inp rf_inn rf_out iref code4 code3 code2 code1 code0 att_in att_tap
-+ sample_a sample_b latch det_en cmp vdd vpa vss erdrive
++ sample_a sample_b latch det_en band cmp vdd vpa vss erdrive
 rload rf_out 0 50
+
+* band pin, static, from the band file through a kit buffer
+vband band_source 0 {vdd*band_select}
+xbuffer_band band_source vss vss vdd vdd band sky130_fd_sc_hd__buf_2

@@ -67,18 +67,17 @@ SMALL_SIGNAL_BELOW_TONE_DB = 24.0
 
 def erdrive_instances():
     """Instance lines of the erdrive top level, keyed by instance name, in file order."""
-    lines = (ROOT / "spice" / "erdrive.spice").read_text().splitlines()
-    instances, inside, continued = {}, False, False
+    text = (ROOT / "spice" / "erdrive.spice").read_text()
+    # continuation lines join the line above
+    lines = re.sub(r"\n\s*\+", " ", text).splitlines()
+    instances, inside = {}, False
     for line in lines:
         stripped = line.strip()
         if stripped.lower().startswith(".subckt erdrive"):
-            inside, continued = True, True
+            inside = True
             continue
         if not inside:
             continue
-        if continued and stripped.startswith("+"):
-            continue
-        continued = False
         if stripped.lower().startswith(".ends"):
             return instances
         if stripped and not stripped.startswith("*"):
@@ -106,9 +105,14 @@ def code_sources(code):
     return "".join(f"vcode{bit} code{bit} 0 {{vdd*{(code >> bit) & 1}}}\n" for bit in range(5))
 
 
+# the static band pin, from the band file through a kit buffer
+BAND_PIN = ("vband band_source 0 {vdd*band_select}\n"
+            "xbuffer_band band_source vss vss vdd vdd band sky130_fd_sc_hd__buf_2\n")
+
+
 def pin_sources(**levels):
     pins = ["att_in", "att_tap", "sample_a", "sample_b", "latch", "det_en"]
-    return "".join(f"v{pin} {pin} 0 {{vdd*{levels.get(pin, 0)}}}\n" for pin in pins)
+    return "".join(f"v{pin} {pin} 0 {{vdd*{levels.get(pin, 0)}}}\n" for pin in pins) + BAND_PIN
 
 
 def run_block_deck(env, name, body, control):
@@ -364,7 +368,7 @@ def detector_path(env, instances):
         "xbuffer_sa sa_src vss vss vdd vdd sample_a sky130_fd_sc_hd__buf_2\n"
         "xbuffer_sb sb_src vss vss vdd vdd sample_b sky130_fd_sc_hd__buf_2\n"
         "xbuffer_latch latch_src vss vss vdd vdd latch sky130_fd_sc_hd__buf_2\n"
-        "xbuffer_en en_src vss vss vdd vdd det_en sky130_fd_sc_hd__buf_2\n")
+        "xbuffer_en en_src vss vss vdd vdd det_en sky130_fd_sc_hd__buf_2\n") + BAND_PIN
     # the match's 50 ohm output drives the tap
     source = (f"bemf emf 0 v = 2 * pwl(time, {envelope}) * sin(6.283185307 * {CARRIER:.6g} * time)\n"
               "rsource emf rf_out 50\nrload rf_out 0 50\n")

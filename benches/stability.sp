@@ -18,7 +18,7 @@ fbalun_n port1 0 vsense_n -0.5
 vport2 rf_out 0 dc 0 ac 0 portnum 2 z0 50
 
 xdut rf_inp rf_inn rf_out iref code4 code3 code2 code1 code0 att_in att_tap
-+ sample_a sample_b latch det_en cmp vdd vpa vss erdrive
++ sample_a sample_b latch det_en band cmp vdd vpa vss erdrive
 
 * controls through kit buffers, at the values the logic leaves after done
 vcode4 code4_b 0 0
@@ -38,6 +38,8 @@ xbuffer_sample_a vss vss vss vdd vdd sample_a sky130_fd_sc_hd__buf_2
 xbuffer_sample_b vss vss vss vdd vdd sample_b sky130_fd_sc_hd__buf_2
 xbuffer_latch vss vss vss vdd vdd latch sky130_fd_sc_hd__buf_2
 xbuffer_det_en vss vss vss vdd vdd det_en sky130_fd_sc_hd__buf_2
+vband band_source 0 {vdd*band_select}
+xbuffer_band band_source vss vss vdd vdd band sky130_fd_sc_hd__buf_2
 
 .control
 set num_threads=1

@@ -12,7 +12,7 @@ iiref vdd iref 10u
 rsource_p rf_inp 0 50
 rsource_n rf_inn 0 50
 xdut rf_inp rf_inn rf_out iref code4 code3 code2 code1 code0 att_in att_tap
-+ sample_a sample_b latch det_en cmp vdd vpa vss erdrive
++ sample_a sample_b latch det_en band cmp vdd vpa vss erdrive
 rload rf_out 0 50
 
 * code 8 from power-up, 4 at 500 ns, 1 at 900 ns and 0 at 1300 ns, with 0.2 ns edges.
@@ -33,6 +33,8 @@ xbuffer_sample_a vss vss vss vdd vdd sample_a sky130_fd_sc_hd__buf_2
 xbuffer_sample_b vss vss vss vdd vdd sample_b sky130_fd_sc_hd__buf_2
 xbuffer_latch vss vss vss vdd vdd latch sky130_fd_sc_hd__buf_2
 xbuffer_det_en vss vss vss vdd vdd det_en sky130_fd_sc_hd__buf_2
+vband band_source 0 {vdd*band_select}
+xbuffer_band band_source vss vss vdd vdd band sky130_fd_sc_hd__buf_2
 
 .save v(xdut.vb1) v(xdut.vcas) v(xdut.vb2)
 .tran 0.1n 1700n 0 0.1n

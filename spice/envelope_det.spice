@@ -1,4 +1,4 @@
-.subckt envelope_det det_in v_det ib_det det_en vdd vss
+.subckt envelope_det det_in v_det ib_det det_en band vdd vss
 
 * enable
 xinv_en det_en vss vss vdd vdd det_off sky130_fd_sc_hd__inv_1
