@@ -1,3 +1,4 @@
+import functools
 import os
 import re
 import shutil
@@ -14,7 +15,6 @@ from erdrive_measure import (code_from_levels, dbm_from_peak,  # noqa: E402
                              differential_available_dbm, differential_emf, fundamental,
                              gain_at_output, read_wrdata, rising_crossing, settling_time)
 
-CARRIER = 915e6
 LADDER_START = 150e-9
 LADDER_STEP = 100e-9
 LADDER_WINDOW = 60e-9
@@ -51,6 +51,39 @@ def environment():
         }
     except KeyError as missing:
         raise BenchError(f"signoff variable {missing} is not set") from None
+
+
+def band_file(header):
+    """The band file that the signoff header includes, one and only one."""
+    included = re.findall(r'^\s*\.include\s+"?([^"\s]+)"?', header, re.IGNORECASE | re.MULTILINE)
+    bands = [Path(path) for path in included if re.fullmatch(r"band_\w+\.spice", Path(path).name)]
+    if len(bands) != 1:
+        raise BenchError(f"the signoff header includes {len(bands)} band files, not one")
+    return bands[0]
+
+
+def band_carrier(text):
+    """Carrier frequency in Hz from the text of a band file."""
+    values = re.findall(r"^\s*\.param\b.*?\bcarrier\s*=\s*([0-9.eE+-]+)", text,
+                        re.IGNORECASE | re.MULTILINE)
+    if len(values) != 1:
+        raise BenchError(f"the band file sets the carrier {len(values)} times, not once")
+    carrier = float(values[0])
+    if not 1e8 < carrier < 1e10:
+        raise BenchError(f"a carrier of {carrier:.6g} Hz is not a carrier of this driver")
+    return carrier
+
+
+@functools.cache
+def carrier():
+    """Carrier of the band that signoff runs, from the band file in its header."""
+    try:
+        header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+        return band_carrier(band_file(header).read_text())
+    except KeyError:
+        raise BenchError("signoff variable SIGNOFF_HEADER is not set") from None
+    except OSError as error:
+        raise BenchError(f"cannot read the band's carrier: {error}") from None
 
 
 def standard_cell_include(header):
@@ -124,8 +157,8 @@ def tone_lines(steps):
     points.append((1.0, steps[-1][1]))
     envelope = ", ".join(f"{t:.6g}, {e:.6g}" for t, e in points)
     return (
-        f"btone_p tone_p 0 v = pwl(time, {envelope}) * sin(6.283185307 * {CARRIER:.6g} * time)\n"
-        f"btone_n tone_n 0 v = -pwl(time, {envelope}) * sin(6.283185307 * {CARRIER:.6g} * time)\n"
+        f"btone_p tone_p 0 v = pwl(time, {envelope}) * sin(6.283185307 * {carrier():.6g} * time)\n"
+        f"btone_n tone_n 0 v = -pwl(time, {envelope}) * sin(6.283185307 * {carrier():.6g} * time)\n"
     )
 
 
@@ -191,15 +224,15 @@ def run_deck(env, name, body, analysis, vectors, with_logic):
 
 def output_dbm(columns, start, stop):
     """Output power at the carrier over the whole cycles that fit in [start, stop]."""
-    cycles = int(np.floor((stop - start) * CARRIER))
-    phasor = fundamental(columns["time"], columns["v(rf_out)"], CARRIER, start, cycles)
+    cycles = int(np.floor((stop - start) * carrier()))
+    phasor = fundamental(columns["time"], columns["v(rf_out)"], carrier(), start, cycles)
     return dbm_from_peak(abs(phasor), LOAD_OHM)
 
 
 def input_dbm(columns, start, stop):
     """Available power of the tone over the same window, from the sources' own EMF."""
-    cycles = int(np.floor((stop - start) * CARRIER))
-    phasor = fundamental(columns["time"], columns["v(tone_p)"], CARRIER, start, cycles)
+    cycles = int(np.floor((stop - start) * carrier()))
+    phasor = fundamental(columns["time"], columns["v(tone_p)"], carrier(), start, cycles)
     return differential_available_dbm(abs(phasor), SOURCE_OHM)
 
 

@@ -3,7 +3,7 @@ import sys
 
 import numpy as np
 
-from erdrive_run import (CARRIER, LADDER_STEP, BenchError, bias_settling, environment,
+from erdrive_run import (LADDER_STEP, BenchError, bias_settling, carrier, environment,
                          gain_at_output, ladder, ladder_start)
 from erdrive_measure import fundamental, peak_across, return_loss_db, swing_share
 from whole import find_tone, start_up
@@ -93,10 +93,10 @@ def input_match(curve):
     time = columns["time"]
     states = []
     for begin, end in (curve["windows"][TONE_POINT], curve["windows"][-1]):
-        cycles = int(np.floor((end - begin) * CARRIER))
+        cycles = int(np.floor((end - begin) * carrier()))
 
         def phasor(positive, negative):
-            return fundamental(time, columns[positive] - columns[negative], CARRIER, begin, cycles)
+            return fundamental(time, columns[positive] - columns[negative], carrier(), begin, cycles)
 
         source = phasor("v(tone_p)", "v(tone_n)")
         pin = phasor("v(rf_inp)", "v(rf_inn)")

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from erdrive_run import (CARRIER, ROOT, SPICE_INIT, BenchError, bias_settling, environment,
+from erdrive_run import (ROOT, SPICE_INIT, BenchError, bias_settling, carrier, environment,
                          ladder, ladder_start, standard_cell_include)
 from erdrive_measure import differential_emf, fundamental, read_wrdata
 from erdrive_measure.model_fit import (dac_weights, equivalent_time_constant, read_parameters,
@@ -59,7 +59,10 @@ DETECTOR_STEPS = [
     ("reading_b", 40e-9, 0.58, 1, "sample_b"),
     ("decision", 20e-9, 0.58, 1, "latch"),
 ]
-PERIOD = 1.0 / CARRIER
+
+def period():
+    return 1.0 / carrier()
+
 
 # transistor drives against the model: small signal, then the drives for +6 and +8 dBm out
 SMALL_SIGNAL_BELOW_TONE_DB = 24.0
@@ -212,7 +215,7 @@ def front(env, instances):
                     f"echo code {code} $&idle $&supply $&stack $&bias"]
         for state in (0, 1):
             control += [f"alter @vatt_in[dc] = {env['vdd'] * state:.6g}",
-                        f"ac lin 1 {CARRIER:.6g} {CARRIER:.6g}",
+                        f"ac lin 1 {carrier():.6g} {carrier():.6g}",
                         "let gate = (v(xdriver.gate_p) - v(xdriver.gate_n)) / 2",
                         "let gate_re = real(gate)", "let gate_im = imag(gate)",
                         f"echo input {code} {state} $&gate_re $&gate_im"]
@@ -247,8 +250,8 @@ def driver_phase(env, instances, network):
         "\n".join(circuit) + "\n" + SUPPLIES + code_sources(BACK_CODE) + pin_sources()
         + "vmeter_p vdd dp_meter 0\nvmeter_n vdd dn_meter 0\nrload rf_out 0 50\n"
         + "rsource_p tone_p rf_inp 50\nrsource_n tone_n rf_inn 50\n"
-        + f"btone_p tone_p 0 v = pwl(time, {points}) * sin(6.283185307 * {CARRIER:.6g} * time)\n"
-        + f"btone_n tone_n 0 v = -pwl(time, {points}) * sin(6.283185307 * {CARRIER:.6g} * time)\n",
+        + f"btone_p tone_p 0 v = pwl(time, {points}) * sin(6.283185307 * {carrier():.6g} * time)\n"
+        + f"btone_n tone_n 0 v = -pwl(time, {points}) * sin(6.283185307 * {carrier():.6g} * time)\n",
         f"tran 40p {stop:.6g} 0 40p\nwrdata {data} v(tone_p) i(vmeter_p) i(vmeter_n)\n")
     columns = read_columns(data)
     time = columns["time"]
@@ -258,11 +261,11 @@ def driver_phase(env, instances, network):
     for index, drive in enumerate(DRIVER_DRIVES):
         end = BACK_START + (index + 1) * DRIVER_STEP
         begin = end - DRIVER_WINDOW
-        cycles = int(np.floor(DRIVER_WINDOW * CARRIER))
-        tone = fundamental(time, columns["v(tone_p)"], CARRIER, begin, cycles)
+        cycles = int(np.floor(DRIVER_WINDOW * carrier()))
+        tone = fundamental(time, columns["v(tone_p)"], carrier(), begin, cycles)
         # a meter's current flows into the drain, so half their difference is the primary's
         current = fundamental(time, (columns["i(vmeter_p)"] - columns["i(vmeter_n)"]) / 2,
-                              CARRIER, begin, cycles)
+                              carrier(), begin, cycles)
         rows.append((magnitude * 2 * abs(tone), abs(current),
                      float(np.degrees(np.angle(current / tone)))))
     phases = np.unwrap(np.radians([row[2] for row in rows]))
@@ -310,8 +313,8 @@ def back(env, instances):
         env, "back",
         circuit + SUPPLIES + code_sources(BACK_CODE) + pin_sources()
         + "rsource_p rf_inp 0 50\nrsource_n rf_inn 0 50\nrload rf_out 0 50\n"
-        + f"bdrive dp dn i = pwl(time, {points}) * sin(6.283185307 * {CARRIER:.6g} * time)\n"
-        + f"bprobe probe 0 v = pwl(time, {points}) * sin(6.283185307 * {CARRIER:.6g} * time)\n",
+        + f"bdrive dp dn i = pwl(time, {points}) * sin(6.283185307 * {carrier():.6g} * time)\n"
+        + f"bprobe probe 0 v = pwl(time, {points}) * sin(6.283185307 * {carrier():.6g} * time)\n",
         f"tran 40p {stop:.6g} 0 40p\nwrdata {data} v(rf_out) v(probe) i(vvpa)\n")
     columns = read_columns(data)
     time = columns["time"]
@@ -319,9 +322,9 @@ def back(env, instances):
     for index, drive in enumerate(BACK_DRIVES):
         end = BACK_START + (index + 1) * BACK_STEP
         begin = end - BACK_WINDOW
-        cycles = int(np.floor(BACK_WINDOW * CARRIER))
-        output = fundamental(time, columns["v(rf_out)"], CARRIER, begin, cycles)
-        reference = fundamental(time, columns["v(probe)"], CARRIER, begin, cycles)
+        cycles = int(np.floor(BACK_WINDOW * carrier()))
+        output = fundamental(time, columns["v(rf_out)"], carrier(), begin, cycles)
+        reference = fundamental(time, columns["v(probe)"], carrier(), begin, cycles)
         inside = (time >= begin) & (time <= end)
         supply = -np.trapezoid(columns["i(vvpa)"][inside], time[inside]) / (
             time[inside][-1] - time[inside][0])
@@ -332,7 +335,7 @@ def back(env, instances):
 
 def moving_period_mean(time, value):
     """Mean over one carrier period ending at each point of a uniform grid."""
-    grid = np.arange(time[0], time[-1], PERIOD / 64)
+    grid = np.arange(time[0], time[-1], period() / 64)
     samples = np.interp(grid, time, value)
     kernel = np.ones(64) / 64
     return grid[63:], np.convolve(samples, kernel, mode="valid")
@@ -370,7 +373,7 @@ def detector_path(env, instances):
         "xbuffer_latch latch_src vss vss vdd vdd latch sky130_fd_sc_hd__buf_2\n"
         "xbuffer_en en_src vss vss vdd vdd det_en sky130_fd_sc_hd__buf_2\n") + BAND_PIN
     # the match's 50 ohm output drives the tap
-    source = (f"bemf emf 0 v = 2 * pwl(time, {envelope}) * sin(6.283185307 * {CARRIER:.6g} * time)\n"
+    source = (f"bemf emf 0 v = 2 * pwl(time, {envelope}) * sin(6.283185307 * {carrier():.6g} * time)\n"
               "rsource emf rf_out 50\nrload rf_out 0 50\n")
     data = folder_file(env, "detector.data")
     run_block_deck(
@@ -380,10 +383,10 @@ def detector_path(env, instances):
         f"wrdata {data} v(rf_out) v(det_in) v(v_det) v(hold_a) v(hold_b) v(latch) v(cmp)\n")
     columns = read_columns(data)
     time = columns["time"]
-    cycles = int(np.floor(10e-9 * CARRIER))
+    cycles = int(np.floor(10e-9 * carrier()))
 
     def amplitude(name, end):
-        return abs(fundamental(time, columns[name], CARRIER, end - cycles * PERIOD, cycles))
+        return abs(fundamental(time, columns[name], carrier(), end - cycles * period(), cycles))
 
     grid, det_mean = moving_period_mean(time, columns["v(v_det)"])
 
@@ -409,11 +412,11 @@ def detector_path(env, instances):
     try:
         window = (grid > settling_start - 20e-9) & (grid <= settling_end)
         detector_tau = equivalent_time_constant(grid[window], det_mean[window],
-                                                settling_start + 0.5e-9, 1e-2, 3 * PERIOD)
+                                                settling_start + 0.5e-9, 1e-2, 3 * period())
         hold_grid, hold_mean = moving_period_mean(time, columns["v(hold_a)"])
         window = (hold_grid > a_start - 5e-9) & (hold_grid <= a_end - 0.2e-9)
         hold_tau = equivalent_time_constant(hold_grid[window], hold_mean[window],
-                                            a_start + 0.5e-9, 1e-2, 3 * PERIOD)
+                                            a_start + 0.5e-9, 1e-2, 3 * period())
     except ValueError as error:
         raise BenchError(f"detector path settling: {error}") from None
 
@@ -422,10 +425,10 @@ def detector_path(env, instances):
     (b_start, b_end), _ = ends["reading_b"]
     (_, held_end), = ends["held"]
     opened_a, opened_b = a_end + 0.6e-9, b_end + 0.6e-9
-    pedestal_a = (mean("v(hold_a)", opened_a + 2e-9, opened_a + 2e-9 + 2 * PERIOD)
-                  - mean("v(hold_a)", opened_a - 2 * PERIOD - 0.5e-9, opened_a - 0.5e-9))
-    pedestal_b = (mean("v(hold_b)", opened_b + 2e-9, opened_b + 2e-9 + 2 * PERIOD)
-                  - mean("v(hold_b)", opened_b - 2 * PERIOD - 0.5e-9, opened_b - 0.5e-9))
+    pedestal_a = (mean("v(hold_a)", opened_a + 2e-9, opened_a + 2e-9 + 2 * period())
+                  - mean("v(hold_a)", opened_a - 2 * period() - 0.5e-9, opened_a - 0.5e-9))
+    pedestal_b = (mean("v(hold_b)", opened_b + 2e-9, opened_b + 2e-9 + 2 * period())
+                  - mean("v(hold_b)", opened_b - 2 * period() - 0.5e-9, opened_b - 0.5e-9))
     droop_a = ((mean("v(hold_a)", held_end - 3e-9, held_end)
                 - mean("v(hold_a)", opened_a + 2e-9, opened_a + 5e-9))
                / (held_end - opened_a - 5.5e-9))
@@ -565,9 +568,9 @@ def transistors(env, code, drives):
     columns = points["columns"]
     phases = []
     for begin, end in points["windows"][:len(drives)]:
-        cycles = int(np.floor((end - begin) * CARRIER))
-        output = fundamental(columns["time"], columns["v(rf_out)"], CARRIER, begin, cycles)
-        tone = fundamental(columns["time"], columns["v(tone_p)"], CARRIER, begin, cycles)
+        cycles = int(np.floor((end - begin) * carrier()))
+        output = fundamental(columns["time"], columns["v(rf_out)"], carrier(), begin, cycles)
+        tone = fundamental(columns["time"], columns["v(tone_p)"], carrier(), begin, cycles)
         phases.append(float(np.degrees(np.angle(output / tone))))
     return (points["pout"][:len(drives)], points["power"][:len(drives)],
             np.unwrap(phases, period=360),

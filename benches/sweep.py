@@ -1,7 +1,7 @@
 import argparse
 import sys
 
-from erdrive_run import (CARRIER, LOAD_OHM, SOURCE_OHM, BenchError, bias_settling, environment,
+from erdrive_run import (LOAD_OHM, SOURCE_OHM, BenchError, bias_settling, carrier, environment,
                          forced_code_lines, ladder, ladder_start, run_deck)
 from erdrive_measure import compression, dbm_from_peak, differential_available_dbm, write_code_rows
 
@@ -36,7 +36,7 @@ def estimate(env, code):
     """Small-signal gain at a code from an AC analysis at the carrier."""
     body = "vtone_p tone_p 0 dc 0 ac 1\nvtone_n tone_n 0 dc 0 ac 1 180\n"
     body += forced_code_lines(env, code)
-    columns = run_deck(env, f"estimate_{code}", body, f".ac lin 1 {CARRIER:.6g} {CARRIER:.6g}\n",
+    columns = run_deck(env, f"estimate_{code}", body, f".ac lin 1 {carrier():.6g} {carrier():.6g}\n",
                        ["v(rf_out)"], with_logic=False)
     return ac_gain_db(columns["v(rf_out)"][0], 1.0)
 

@@ -13,12 +13,52 @@ import erdrive_run  # noqa: E402
 import gain  # noqa: E402
 
 
-def test_tone_envelope_steps_and_holds_its_last_level():
+@pytest.fixture
+def band_433(tmp_path, monkeypatch):
+    band = tmp_path / "band_433.spice"
+    band.write_text("* a band\n.param carrier=433e6\n.param band_select=1\n")
+    header = tmp_path / "header.spice"
+    header.write_text(f'.temp 27\n.include "/kit/cells.spice"\n.include "{band}"\n')
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    erdrive_run.carrier.cache_clear()
+    yield
+    erdrive_run.carrier.cache_clear()
+
+
+def test_carrier_comes_from_the_band_file_in_the_header(band_433):
+    assert erdrive_run.carrier() == pytest.approx(433e6)
+
+
+def test_band_carrier_reads_one_carrier_and_refuses_others():
+    assert erdrive_run.band_carrier(".param carrier=915e6 band_select=0\n") == pytest.approx(915e6)
+    assert erdrive_run.band_carrier(".param band_select=1 carrier = 4.33e8\n") == pytest.approx(433e6)
+    for text in ["* no carrier\n", ".param carrier=915e6\n.param carrier=433e6\n",
+                 ".param carrier=915\n", ".param carrier=abc\n"]:
+        with pytest.raises(erdrive_run.BenchError):
+            erdrive_run.band_carrier(text)
+
+
+def test_band_file_must_be_included_once():
+    assert erdrive_run.band_file('.include "/a/spice/band_915.spice"\n') == Path("/a/spice/band_915.spice")
+    for header in ['.include "/kit/cells.spice"\n',
+                   '.include /a/band_915.spice\n.include /a/band_433.spice\n']:
+        with pytest.raises(erdrive_run.BenchError):
+            erdrive_run.band_file(header)
+
+
+def test_carrier_fails_without_a_header(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    erdrive_run.carrier.cache_clear()
+    with pytest.raises(erdrive_run.BenchError):
+        erdrive_run.carrier()
+
+
+def test_tone_envelope_steps_and_holds_its_last_level(band_433):
     lines = erdrive_run.tone_lines([(0.0, 0.1), (100e-9, 0.2)])
     positive, negative = lines.strip().splitlines()
     assert "pwl(time, 0, 0.1, 1e-07, 0.1, 1.005e-07, 0.2, 1, 0.2)" in positive
     assert negative.startswith("btone_n tone_n 0 v = -pwl(time, 0, 0.1,")
-    assert "sin(6.283185307 * 9.15e+08 * time)" in positive
+    assert "sin(6.283185307 * 4.33e+08 * time)" in positive
 
 
 def test_tone_emf_for_a_known_available_power():
