@@ -86,7 +86,7 @@ signoff: rtl venv extracted
 
 demo: rtl venv extracted
 	signoff sim signoff/erdrive.toml whole --corner tt
-	$(VENV)/bin/python benches/plot_calibration.py $(DEMO_RUN) doc/calibration.png
+	$(VENV)/bin/python doc/plot_calibration.py $(DEMO_RUN) doc/calibration.png
 
 # The sweep is not part of make test. Each corner runs one simulation at a time, for about
 # 65 CPU minutes. It simulates the schematic netlists, and the sign-off run covers the extracted
@@ -106,7 +106,7 @@ sweep:
 	mkdir -p $(BUILD)
 	commit=$$(git describe --always --dirty); status=0; \
 	$(SWEEP_COMMAND) > $(SWEEP_LOG) 2>&1 || status=$$?; cat $(SWEEP_LOG); \
-	python3 benches/sweep_report.py --codes $(SWEEP_CODES) --command "$(SWEEP_COMMAND)" \
+	python3 doc/sweep_report.py --codes $(SWEEP_CODES) --command "$(SWEEP_COMMAND)" \
 		--commit "$$commit" \
 		--views "$$(grep '^Not a sign-off' $(SWEEP_LOG))" --csv doc/sweep.csv --plot doc/sweep.png \
 		$(addprefix $(SWEEP_FOLDER)/spec/sweep/,$(SWEEP_CORNERS)) && exit $$status
@@ -165,12 +165,12 @@ RECORDS_FOLDER := $(BUILD)/records
 
 .PHONY: model-records datasheet-plots
 model-records: venv
-	python3 benches/model_records.py --commit "$$(git describe --always --dirty)" --jobs 2 \
+	python3 model/model_records.py --commit "$$(git describe --always --dirty)" --jobs 2 \
 		--folder $(RECORDS_FOLDER) --doc doc $(MODEL_CORNERS)
 
 # plots of the recorded CSV files only, nothing simulated
 datasheet-plots: venv
-	python3 benches/datasheet_plots.py --doc doc
+	python3 doc/datasheet_plots.py --doc doc
 
 # The datasheet's tables, from the sign-off run of erdrive left in build/signoff/erdrive-915 and
 # from the model's records in doc/. SIGNOFF_RUN names that run in the tables.
@@ -178,7 +178,7 @@ SIGNOFF_RUN ?= the last signoff run of signoff/erdrive.toml
 
 .PHONY: datasheet-tables
 datasheet-tables: venv
-	python3 benches/datasheet_tables.py --values $(BUILD)/signoff/erdrive-915/spec/values.csv \
+	python3 doc/datasheet_tables.py --values $(BUILD)/signoff/erdrive-915/spec/values.csv \
 		--run "$(SIGNOFF_RUN)"
 
 # build/ also holds private run configurations, so only build outputs go

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "doc"))
 import datasheet_tables  # noqa: E402
 from erdrive_measure.records import write_records  # noqa: E402
 
