@@ -12,9 +12,10 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 CASE_LIST = ROOT / "tests" / "cases" / "logic_cases.csv"
 PARAMETERS = ROOT / "model" / "parameters"
-CHECK_SOURCES = [ROOT / "model" / "erdrive_model.sv", ROOT / "rtl" / "cal_fsm.sv",
+HARNESS = ROOT / "model" / "calibration_harness.sv"
+CHECK_SOURCES = [ROOT / "model" / "erdrive_model.sv", ROOT / "rtl" / "cal_fsm.sv", HARNESS,
                  ROOT / "benches" / "logic_check.sv"]
-RESET_SOURCES = [ROOT / "rtl" / "cal_fsm.sv", ROOT / "benches" / "logic_reset.sv"]
+RESET_SOURCES = [ROOT / "rtl" / "cal_fsm.sv", HARNESS, ROOT / "benches" / "logic_reset.sv"]
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")
 HEADER = ["case", "corner", "tone_db", "offset_mv", "release_ns", "expect"]
 # codes that logic_check.sv gives each expectation

@@ -29,23 +29,8 @@ module logic_check #(
   real        tone_dbm = NO_TONE_DBM;
   logic       clk = 1'b0;
   logic       rst_n = 1'b1;
-  logic [4:0] code;
-  logic       att_in;
-  logic       att_tap;
-  logic       sample_a;
-  logic       sample_b;
-  logic       latch;
-  logic       det_en;
-  logic       done;
-  logic       code_at_limit;
-  logic       cmp;
-  real        pout_dbm;
-  real        phase_deg;
-  real        supply_mw;
 
-  cal_fsm logic_core (.*);
-
-  erdrive_model #(.STEP_NS(STEP_NS)) model (.*);
+  calibration_harness #(.STEP_NS(STEP_NS)) loop (.clk, .rst_n, .tone_dbm, .bench_cmp(1'b0));
 
   always #25 clk = ~clk;
 
@@ -57,7 +42,7 @@ module logic_check #(
   int unknown_outputs = 0;
   realtime done_time = -1.0;
 
-  always @(posedge done) done_time = $realtime;
+  always @(posedge loop.done) done_time = $realtime;
 
   function automatic void record(string what, bit ok, string detail);
     checks++;
@@ -77,7 +62,7 @@ module logic_check #(
     trial = 5'd16;
     decisions = 5'd0;
     for (int k = 4; k >= 0; k--) begin
-      decision = model.steady_decision(tone, result);
+      decision = loop.modelled.model.steady_decision(tone, result);
       decisions[k] = decision;
       if (decision) result &= ~trial;
       trial >>= 1;
@@ -85,20 +70,18 @@ module logic_check #(
     end
   endtask
 
-
   function automatic int flattest_code(real tone);
     int  best;
     real smallest;
     best = 0;
     smallest = 1e9;
     for (int k = 0; k < 32; k++)
-      if ($abs(model.steady_flatness_db(tone, k)) < smallest) begin
-        smallest = $abs(model.steady_flatness_db(tone, k));
+      if ($abs(loop.modelled.model.steady_flatness_db(tone, k)) < smallest) begin
+        smallest = $abs(loop.modelled.model.steady_flatness_db(tone, k));
         best = k;
       end
     return best;
   endfunction
-
 
   // The tone that gives +6 dBm at code 16, then corrected after each settled search until the
   // calibrated output lies within 0.2 dB of +6 dBm. The runner gives the comparator no offset.
@@ -107,10 +90,10 @@ module logic_check #(
     real        miss;
     logic [4:0] chosen;
     logic [4:0] decisions;
-    tone = model.steady_drive_dbm(TONE_OUTPUT_DBM, 5'd16);
+    tone = loop.modelled.model.steady_drive_dbm(TONE_OUTPUT_DBM, 5'd16);
     for (int calibrations = 1; calibrations <= LEVEL_CALIBRATIONS; calibrations++) begin
       settled_search(tone, chosen, decisions);
-      miss = TONE_OUTPUT_DBM - model.steady_output_dbm(tone, chosen, 1'b0);
+      miss = TONE_OUTPUT_DBM - loop.modelled.model.steady_output_dbm(tone, chosen, 1'b0);
       if (miss < TONE_TOLERANCE_DB && miss > -TONE_TOLERANCE_DB) begin
         $display("logic_check: level %.6f dBm at code %0d after %0d calibrations, %.3f dB %s",
                  tone, chosen, calibrations, miss, "from +6 dBm");
@@ -134,7 +117,8 @@ module logic_check #(
   endfunction
 
   function automatic logic [6:0] levels_seen();
-    return {att_in, att_tap, sample_a, sample_b, latch, det_en, done};
+    return {loop.att_in, loop.att_tap, loop.sample_a, loop.sample_b, loop.latch, loop.det_en,
+            loop.done};
   endfunction
 
   // one half cycle
@@ -143,16 +127,16 @@ module logic_check #(
   task automatic check_half(string when, logic [6:0] want_levels, logic [4:0] want_code,
                             logic want_limit);
     logic [7:0] flags;
-    flags = {levels_seen(), code_at_limit};
-    if ($isunknown(code)) unknown_outputs++;
+    flags = {levels_seen(), loop.code_at_limit};
+    if ($isunknown(loop.code)) unknown_outputs++;
     for (int flag = 0; flag < 8; flag++)
       if ($isunknown(flags[flag])) unknown_outputs++;
     record({when, " levels"}, levels_seen() === want_levels,
            $sformatf("levels %b, expected %b", levels_seen(), want_levels));
-    record({when, " code"}, code === want_code,
-           $sformatf("code %0d, expected %0d from cmp", code, want_code));
-    record({when, " code_at_limit"}, code_at_limit === want_limit,
-           $sformatf("code_at_limit %b, expected %b", code_at_limit, want_limit));
+    record({when, " code"}, loop.code === want_code,
+           $sformatf("code %0d, expected %0d from cmp", loop.code, want_code));
+    record({when, " code_at_limit"}, loop.code_at_limit === want_limit,
+           $sformatf("code_at_limit %b, expected %b", loop.code_at_limit, want_limit));
   endtask
 
   task automatic run_case(real tone, real release_ns, int expect_kind);
@@ -195,9 +179,9 @@ module logic_check #(
       @(posedge clk) #1 check_half($sformatf("cycle %0d first half", k), levels, following, limit);
       @(negedge clk);
       if (levels == C_LEVELS) begin
-        timed_decisions[decision_index] = cmp;
+        timed_decisions[decision_index] = loop.cmp;
         decision_index--;
-        if (cmp) following &= ~trial;
+        if (loop.cmp) following &= ~trial;
         trial >>= 1;
         following |= trial;
       end
@@ -209,23 +193,23 @@ module logic_check #(
     else detail = $sformatf("done rose %.1f ns after release", done_time - released);
     record("done within 1.2 us", done_time >= released && done_time - released <= DONE_WITHIN_NS,
            detail);
-    record("final code against the settled search", code === searched,
+    record("final code against the settled search", loop.code === searched,
            $sformatf("code %0d with decisions %b, the settled search gives %0d with %b",
-                     code, timed_decisions, searched, settled_decisions));
+                     loop.code, timed_decisions, searched, settled_decisions));
     if (expect_kind == EXPECT_FLATTEST) begin
       flattest = flattest_code(tone);
       record("final code next to the flattest code",
-             int'(code) - flattest <= 1 && flattest - int'(code) <= 1,
-             $sformatf("code %0d (%.4f dB), flattest %0d (%.4f dB)", code,
-                       model.steady_flatness_db(tone, code), flattest,
-                       model.steady_flatness_db(tone, flattest)));
+             int'(loop.code) - flattest <= 1 && flattest - int'(loop.code) <= 1,
+             $sformatf("code %0d (%.4f dB), flattest %0d (%.4f dB)", loop.code,
+                       loop.modelled.model.steady_flatness_db(tone, loop.code), flattest,
+                       loop.modelled.model.steady_flatness_db(tone, flattest)));
     end
     if (expect_kind == EXPECT_LIMIT)
-      record("final code at an end of the range", code === 5'd0 || code === 5'd31,
-             $sformatf("code %0d", code));
+      record("final code at an end of the range", loop.code === 5'd0 || loop.code === 5'd31,
+             $sformatf("code %0d", loop.code));
 
     $display("logic_check: case %s ends at code %0d, settled search %0d, decisions %b, %0d failed",
-             case_name, code, searched, timed_decisions, case_failed);
+             case_name, loop.code, searched, timed_decisions, case_failed);
   endtask
 
   // case file

@@ -16,17 +16,8 @@ module logic_reset;
   // unknown until the supplies are up
   logic       rst_n;
   logic       cmp = 1'b0;
-  logic [4:0] code;
-  logic       att_in;
-  logic       att_tap;
-  logic       sample_a;
-  logic       sample_b;
-  logic       latch;
-  logic       det_en;
-  logic       done;
-  logic       code_at_limit;
 
-  cal_fsm logic_core (.*);
+  calibration_harness #(.MODELLED(1'b0)) loop (.clk, .rst_n, .tone_dbm(0.0), .bench_cmp(cmp));
 
   always #25 if (clock_running) clk = ~clk;
 
@@ -38,7 +29,7 @@ module logic_reset;
   logic [7:0] scrambler = 8'hA5;
 
   // comparator stand-in, deciding 5 ns after latch rises
-  always @(posedge latch) begin
+  always @(posedge loop.latch) begin
     #5;
     scrambler = {scrambler[6:0], scrambler[7] ^ scrambler[5] ^ scrambler[4] ^ scrambler[3]};
     case (answer)
@@ -52,7 +43,8 @@ module logic_reset;
   real release_phases[] = '{3.0, 12.0, 24.0, 26.0, 38.0, 47.0};
 
   function automatic logic [12:0] outputs();
-    return {code, att_in, att_tap, sample_a, sample_b, latch, det_en, done, code_at_limit};
+    return {loop.code, loop.att_in, loop.att_tap, loop.sample_a, loop.sample_b, loop.latch,
+            loop.det_en, loop.done, loop.code_at_limit};
   endfunction
 
   // unknown outputs, one count for each output that is x or z
@@ -101,10 +93,10 @@ module logic_reset;
 
   function automatic void expect_done(string when, logic want_limit);
     sample_outputs();
-    if (done !== 1'b1 || code_at_limit !== want_limit) begin
+    if (loop.done !== 1'b1 || loop.code_at_limit !== want_limit) begin
       failed++;
       $display("FAIL %s at %0t: done %b, code %0d, code_at_limit %b, expected done and limit %b",
-               when, $realtime, done, code, code_at_limit, want_limit);
+               when, $realtime, loop.done, loop.code, loop.code_at_limit, want_limit);
     end
   endfunction
 
@@ -121,7 +113,7 @@ module logic_reset;
 
     // first search to its end
     release_reset("power-up", 12.0, SEARCH_CYCLES);
-    expect_done("first search", code == 5'd0 || code == 5'd31);
+    expect_done("first search", loop.code == 5'd0 || loop.code == 5'd31);
     hold_reset("after the first search", 2);
 
     // assertion in either half of cycles from the synchroniser to done
@@ -149,7 +141,7 @@ module logic_reset;
       @(posedge clk) #1;
       if (k <= 2) expect_reset_values($sformatf("short pulse, cycle %0d after release", k));
     end
-    expect_done("search after the short pulse", code == 5'd0 || code == 5'd31);
+    expect_done("search after the short pulse", loop.code == 5'd0 || loop.code == 5'd31);
 
     // both ends of the range, each reset while finished
     answer = ANSWER_CLEAR;

@@ -12,7 +12,7 @@ from erdrive_measure.model_fit import (dac_weights, equivalent_time_constant, re
                                        write_parameters)
 
 MODEL_SOURCES = [ROOT / "model" / "erdrive_model.sv", ROOT / "rtl" / "cal_fsm.sv",
-                 ROOT / "benches" / "model_tb.sv"]
+                 ROOT / "model" / "calibration_harness.sv", ROOT / "benches" / "model_tb.sv"]
 CODES = range(32)
 BACK_CODE = 16
 

@@ -18,7 +18,7 @@ from erdrive_measure import (am_pm, curve_tone_flatness, deviation_at_output,  #
 from erdrive_measure.model_fit import read_parameters  # noqa: E402
 
 SOURCES = [ROOT / "model" / "erdrive_model.sv", ROOT / "rtl" / "cal_fsm.sv",
-           ROOT / "model" / "model_records.sv"]
+           ROOT / "model" / "calibration_harness.sv", ROOT / "model" / "model_records.sv"]
 LIMITS = ROOT / "signoff" / "erdrive.limits.toml"
 TONE_OUTPUT_DBM = 6.0
 TONE_TOLERANCE_DB = 0.2

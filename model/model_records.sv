@@ -14,26 +14,10 @@ module model_records;
   real        tone_dbm = -200.0;
   logic       clk = 1'b0;
   logic       rst_n = 1'b0;
-  logic [4:0] code;
-  logic       att_in;
-  logic       att_tap;
-  logic       sample_a;
-  logic       sample_b;
-  logic       latch;
-  logic       det_en;
-  logic       done;
-  logic       code_at_limit;
-  logic       cmp;
-  real        pout_dbm;
-  real        phase_deg;
-  real        supply_mw;
 
-  cal_fsm logic_core (.*);
-
-  erdrive_model model (.*);
+  calibration_harness loop (.clk, .rst_n, .tone_dbm, .bench_cmp(1'b0));
 
   always #25 clk = ~clk;
-
 
   // One start-up calibration, reset held for four cycles first. A search that has not
   // finished by the limit is reported with finished low rather than stopping the run.
@@ -45,14 +29,14 @@ module model_records;
     #3 rst_n = 1'b1;
     released = $realtime;
     fork
-      wait (done);
+      wait (loop.done);
       #(CALIBRATION_LIMIT_NS);
     join_any
     disable fork;
     time_ns = $realtime - released;
-    result = code;
-    finished = done;
-    at_limit = code_at_limit;
+    result = loop.code;
+    finished = loop.done;
+    at_limit = loop.code_at_limit;
   endtask
 
   // tone from the output at code 16, then calibrations and corrections as a system makes them
@@ -63,11 +47,11 @@ module model_records;
     real time_ns;
     real output_dbm;
     real high_dbm;
-    tone_dbm = model.steady_drive_dbm(TONE_OUTPUT_DBM, 5'd16);
+    tone_dbm = loop.modelled.model.steady_drive_dbm(TONE_OUTPUT_DBM, 5'd16);
     $display("start_tone %.6f", tone_dbm);
     for (int index = 1; index <= CALIBRATIONS; index++) begin
       calibrate(chosen, finished, at_limit, time_ns);
-      output_dbm = model.steady_output_dbm(tone_dbm, chosen, 1'b0);
+      output_dbm = loop.modelled.model.steady_output_dbm(tone_dbm, chosen, 1'b0);
       $display("calibration %0d %.6f %0d %0d %0d %.1f %.6f", index, tone_dbm, chosen, finished,
                at_limit, time_ns, output_dbm);
       if ($abs(TONE_OUTPUT_DBM - output_dbm) < TONE_TOLERANCE_DB) break;
@@ -84,9 +68,9 @@ module model_records;
         real drive;
         drive = tone_dbm - SMALL_SIGNAL_BELOW_TONE_DB + step * CURVE_STEP_DB;
         $display("curve %0d %.6f %.6f %.6f %.6f", trial, drive,
-                 model.steady_output_dbm(drive, trial[4:0], 1'b0),
-                 model.steady_phase_deg(drive, trial[4:0]),
-                 model.steady_supply_mw(drive, trial[4:0]));
+                 loop.modelled.model.steady_output_dbm(drive, trial[4:0], 1'b0),
+                 loop.modelled.model.steady_phase_deg(drive, trial[4:0]),
+                 loop.modelled.model.steady_supply_mw(drive, trial[4:0]));
       end
   endtask
 
@@ -108,8 +92,8 @@ module model_records;
       tone_dbm = tone + low_db + index * step_db;
       calibrate(chosen, finished, at_limit, time_ns);
       $display("sweep %.6f %0d %0d %0d %.1f %.6f %.6f", tone_dbm, chosen, finished, at_limit,
-               time_ns, model.steady_output_dbm(tone_dbm, chosen, 1'b0),
-               model.steady_output_dbm(tone_dbm - STEP_DB, chosen, 1'b0));
+               time_ns, loop.modelled.model.steady_output_dbm(tone_dbm, chosen, 1'b0),
+               loop.modelled.model.steady_output_dbm(tone_dbm - STEP_DB, chosen, 1'b0));
     end
   endtask
 

@@ -6,7 +6,8 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-SOURCES = [ROOT / "tests" / "cases" / "cal_fsm_tb.sv", ROOT / "rtl" / "cal_fsm.sv"]
+SOURCES = [ROOT / "tests" / "cases" / "cal_fsm_tb.sv", ROOT / "rtl" / "cal_fsm.sv",
+           ROOT / "model" / "calibration_harness.sv"]
 
 
 def tool(name):

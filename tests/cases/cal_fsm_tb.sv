@@ -16,15 +16,6 @@ module cal_fsm_tb;
   logic       clk = 1'b0;
   logic       rst_n = 1'b1;
   logic       cmp = 1'bx;
-  logic [4:0] code;
-  logic       att_in;
-  logic       att_tap;
-  logic       sample_a;
-  logic       sample_b;
-  logic       latch;
-  logic       det_en;
-  logic       done;
-  logic       code_at_limit;
 
   int passed = 0;
   int failed = 0;
@@ -36,23 +27,23 @@ module cal_fsm_tb;
   realtime release_time = 0;
   realtime done_time = 0;
 
-  cal_fsm dut (.*);
+  calibration_harness #(.MODELLED(1'b0)) loop (.clk, .rst_n, .tone_dbm(0.0), .bench_cmp(cmp));
 
   always #25 clk = ~clk;
 
   // comparator model
   // cmp is left unknown outside each decision, so sampling it at any other
   // time corrupts the code and is caught.
-  always @(posedge latch) begin
-    decided_code = code;
+  always @(posedge loop.latch) begin
+    decided_code = loop.code;
     #5 cmp = (decided_code > target);
   end
 
-  always @(negedge latch) #2 cmp = 1'bx;
+  always @(negedge loop.latch) #2 cmp = 1'bx;
 
   always @(posedge clk) edges_since_release++;
 
-  always @(posedge done) begin
+  always @(posedge loop.done) begin
     done_edge = edges_since_release;
     done_time = $realtime;
   end
@@ -72,7 +63,8 @@ module cal_fsm_tb;
     logic [12:0] want;
     logic        want_limit;
     want_limit = want_levels[0] && (want_code == 5'd0 || want_code == 5'd31);
-    got  = {code, att_in, att_tap, sample_a, sample_b, latch, det_en, done, code_at_limit};
+    got  = {loop.code, loop.att_in, loop.att_tap, loop.sample_a, loop.sample_b, loop.latch,
+            loop.det_en, loop.done, loop.code_at_limit};
     want = {want_code, want_levels, want_limit};
     if ($isunknown(got)) unknown_outputs++;
     record(what, got === want,
@@ -136,8 +128,8 @@ module cal_fsm_tb;
     what = $sformatf("target %0d", target);
     release_reset(offset);
     follow(what, LAST_CYCLE);
-    record({what, ": final code"}, code === target[4:0],
-           $sformatf("final code %0d", code));
+    record({what, ": final code"}, loop.code === target[4:0],
+           $sformatf("final code %0d", loop.code));
     record({what, ": done edge"}, done_edge == DONE_EDGE,
            $sformatf("done rose on rising edge %0d after release", done_edge));
     record({what, ": time to done"}, done_time - release_time <= 1000.0,
