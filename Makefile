@@ -1,7 +1,10 @@
 BUILD := build
 VENV := $(BUILD)/venv
 RTL_SOURCES := rtl/cal_fsm_cosim.sv rtl/cal_fsm.sv
-CONFIGURATIONS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+# signoff/erdrive.toml runs once a band, and signoff/erdrive_BAND.toml are its included files
+BANDS := 915 433
+BLOCK_CONFIGURATIONS := $(filter-out %.limits.toml signoff/erdrive.toml signoff/erdrive_%.toml,\
+	$(wildcard signoff/*.toml))
 DEMO_RUN := $(BUILD)/signoff/erdrive-915.sim.whole/spec/whole/tt
 
 # the benches run "python3", which must find the project's packages
@@ -79,10 +82,19 @@ test: rtl venv extracted pytest signoff
 pytest: venv
 	$(VENV)/bin/python -m pytest -q tests
 
-# every configuration runs whole; the pending list follows the verdicts
+# Every configuration runs whole, the drawn blocks first and then both bands of erdrive side by
+# side on half the cores each. Each band's lines are printed as they come, marked with the band,
+# and its whole log is kept in build/. The pending list follows the verdicts.
+BAND_CORES := $(shell echo $$(( $$(nproc) / 2 > 1 ? $$(nproc) / 2 : 1 )))
+
 signoff: rtl venv extracted
-	for configuration in $(CONFIGURATIONS); do signoff run $$configuration || exit 1; done
-	cat signoff/pending
+	for configuration in $(BLOCK_CONFIGURATIONS); do signoff run $$configuration || exit 1; done
+	pids=""; for band in $(BANDS); do \
+		( set -o pipefail; signoff run signoff/erdrive.toml -D band=$$band -j $(BAND_CORES) 2>&1 \
+			| tee $(BUILD)/signoff_$$band.log | sed -u "s/^/[$$band] /" ) & pids="$$pids $$!"; \
+	done; status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for band in $(BANDS); do echo "band $$band: $$(tail -n 1 $(BUILD)/signoff_$$band.log)"; done; \
+	cat signoff/pending; exit $$status
 
 demo: rtl venv extracted
 	signoff sim signoff/erdrive.toml whole --corner tt
