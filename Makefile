@@ -98,7 +98,9 @@ signoff: rtl venv extracted
 
 demo: rtl venv extracted
 	signoff sim signoff/erdrive.toml whole --corner tt
-	$(VENV)/bin/python doc/plot_calibration.py $(DEMO_RUN) doc/calibration.png
+	$(VENV)/bin/python doc/plot_calibration.py $(DEMO_RUN) doc/calibration.png --corner tt --band 915 \
+		--view "driver, bias_dac and output_stack extracted, other blocks schematic" \
+		--run "make demo at commit $$(git describe --always --dirty)"
 
 # The sweep is not part of make test. Each corner runs one simulation at a time, for about
 # 65 CPU minutes. It simulates the schematic netlists, and the sign-off run covers the extracted

@@ -1,3 +1,4 @@
+import argparse
 import sys
 from pathlib import Path
 
@@ -12,8 +13,15 @@ from erdrive_measure import read_wrdata  # noqa: E402
 
 
 def main():
-    folder = Path(sys.argv[1])
-    target = Path(sys.argv[2])
+    parser = argparse.ArgumentParser()
+    parser.add_argument("folder", type=Path, help="run folder of the whole bench")
+    parser.add_argument("target", type=Path, help="PNG to write")
+    parser.add_argument("--corner", required=True)
+    parser.add_argument("--band", required=True, help="band of the run, in MHz")
+    parser.add_argument("--view", required=True, help="which blocks ran extracted and which as schematics")
+    parser.add_argument("--run", required=True, help="the command and commit that made the data")
+    options = parser.parse_args()
+    folder, target = options.folder, options.target
     # the last calibration is the one whose figures the bench printed
     runs = sorted(folder.glob("calibration_*.data"), key=lambda path: int(path.stem.split("_")[1]))
     if not runs:
@@ -32,8 +40,10 @@ def main():
     lower.set_ylabel("held reading (mV)")
     lower.set_xlabel("time (ns)")
     lower.legend(loc="lower right")
-    upper.set_title("erdrive start-up calibration, typical corner, schematic")
-    figure.tight_layout()
+    upper.set_title(f"erdrive start-up calibration, {options.corner}, {options.band} MHz band, "
+                    f"{options.view}", fontsize=9)
+    figure.text(0.01, 0.005, options.run, fontsize=7, color="dimgray")
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
     figure.savefig(target, dpi=90)
 
 
