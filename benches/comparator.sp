@@ -1,6 +1,6 @@
 comparator block bench: offset, decision delay and the kickback margin at the corner's reading
 .param vdd=1.8 vpa=3.3
-.param level=0.45 difference=0 window=25n tone=0.631 freq=915e6
+.param level=0.45 difference=0 window=25n tone=0.631
 
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include $ROOT/spice/bias_dac.spice
@@ -17,9 +17,12 @@ xdac iref vdd 0 0 0 0 vb1 vb1 vcas ib_stack ib_det vdd vpa 0 bias_dac
 * stands in for the stack replica on the unused mirror output
 rstack ib_stack 0 5k
 
+* carrier of the band, for the control script
+vcarrier carrier_value 0 {carrier}
+
 * detector path at the tone through the tap's 6.02 dB state, which sets the reading level
 * The tone is switched off for the comparator trials, so the detector only idles there.
-bemf emf 0 v=2*tone*sin(6.283185307*freq*time)
+bemf emf 0 v=2*tone*sin(6.283185307*carrier*time)
 rsource emf rf_out 50
 rload rf_out 0 50
 vtap tap_src 0 {vdd}
@@ -63,14 +66,28 @@ let n = 0
 let middle = 0
 let offset_found = 0
 let overdrive = 0
+let level_ok = 1
+let f0 = @vcarrier[dc]
+let tp = 1/f0
 
-* reading level at the tone, from the last 10 ns of a 50 ns transient
+* reading level at the tone, from whole periods of the last 10 ns of a 50 ns transient
+* The tone runs here alone, so only this transient caps its step at 0.0366 of the carrier
+* period (40 ps at 915 MHz). The trials below carry no tone and keep their steps in time.
+let level_periods = floor(10n*f0)
+let max_step = 0.0366*tp
+let print_step = max_step/2
 save v(v_det_level)
-tran 20p 50n 0 40p
-meas tran level_found avg v(v_det_level) from=40n to=50n
+tran $&print_step 50n 0 $&max_step
+let ta = 50n - level_periods*tp
+meas tran level_found avg v(v_det_level) from=$&ta to=50n
 let reading_level = level_found
 destroy all
-echo "reading_level_v = $&reading_level"
+if level_periods < 1
+  let level_ok = 0
+end
+if level_ok
+  echo "reading_level_v = $&reading_level"
+end
 alterparam level = $&reading_level
 alterparam tone = 0
 
@@ -114,8 +131,10 @@ if abs(offset_found) > 0.0079
 end
 let offset_mv = offset_found*1000
 let overdrive = offset_found + 0.0005
-echo "offset_mv = $&offset_mv"
-echo "search_valid = $&ok"
+if level_ok
+  echo "offset_mv = $&offset_mv"
+  echo "search_valid = $&ok"
+end
 
 * decision 0.5 mV beyond the offset, and the margin from sample_b open to evaluation
 * latch stays high for 100 ns here so that a late decision is measured rather than lost,
@@ -147,15 +166,20 @@ let latch_to_cmp = (t_decide - t_latch)*1e9
 let latch_delay = (t_evaluate - t_latch)*1e9
 let held_mv = (held_b - held_a)*1000
 
-echo "held_difference_mv = $&held_mv"
-echo "kickback_margin_ns = $&margin"
-echo "latch_delay_ns = $&latch_delay"
-* the decision figures stand only on a valid offset, so a failed search leaves their rows unmeasured
-if ok
-  echo "decision_ns = $&decision"
-  echo "latch_to_cmp_ns = $&latch_to_cmp"
+* every figure stands on the reading level, so a level window without a whole period prints none
+if level_ok
+  echo "held_difference_mv = $&held_mv"
+  echo "kickback_margin_ns = $&margin"
+  echo "latch_delay_ns = $&latch_delay"
+  * the decision figures stand only on a valid offset, so a failed search leaves their rows unmeasured
+  if ok
+    echo "decision_ns = $&decision"
+    echo "latch_to_cmp_ns = $&latch_to_cmp"
+  else
+    echo "the offset search failed, so no decision is measured"
+  end
 else
-  echo "the offset search failed, so no decision is measured"
+  echo "the level window holds no whole carrier period, so nothing is measured"
 end
 .endc
 .end
