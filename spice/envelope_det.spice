@@ -59,6 +59,19 @@ xsw follower_low det_en vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=1 ad=5.8 
 xro follower v_det vss sky130_fd_pr__res_high_po w=5.73 l=4.6 $ 330 ohm
 xco v_det vss sky130_fd_pr__cap_mim_m3_1 w=27 l=27 $ 1.5 pF, 2 ns with xro and one hold
 
+* 433 MHz section
+* With band high the follower output and the output pole take extra MIM capacitance, which
+* takes 2.6 to 3.7 times the carrier off the holds at 433 MHz. With band low each plate is
+* tied to its top node instead of left floating, because a floating plate is pulled below
+* vss by every step of the reading and leaks back through the off switch for tens of ns.
+xinv_band band vss vss vdd vdd band_low sky130_fd_sc_hd__inv_1
+xcfb follower follower_plate sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF, 74 ohm at 433 MHz against the follower's 150 to 300 ohm
+xsfb follower_plate band vss vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=1 ad=29 as=29 pd=200.58 ps=200.58 $ 5 ohm, well under the plate's reactance
+xtfb follower_plate band_low follower vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ only holds the plate at dc
+xcob v_det output_plate sky130_fd_pr__cap_mim_m3_1 w=27 l=27 $ 1.5 pF, doubles xco
+xsob output_plate band vss vss sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ 10 ohm against 245 ohm of plate reactance
+xtob output_plate band_low v_det vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ only holds the plate at dc
+
 cw_cascode_top cascode_top vss 2f $ wire load estimate
 cw_detector_drain detector_drain vss 5f $ wire load estimate
 cw_drain drain vss 5f $ wire load estimate
@@ -67,4 +80,6 @@ cw_bootstrap bootstrap vss 5f $ wire load estimate
 cw_bootstrap_low bootstrap_low vss 2f $ wire load estimate
 cw_follower follower vss 10f $ wire load estimate
 cw_v_det v_det vss 20f $ wire load estimate
+cw_follower_plate follower_plate vss 5f $ wire load estimate
+cw_output_plate output_plate vss 5f $ wire load estimate
 .ends envelope_det
