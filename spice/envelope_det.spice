@@ -61,11 +61,12 @@ xco v_det vss sky130_fd_pr__cap_mim_m3_1 w=27 l=27 $ 1.5 pF, 2 ns with xro and o
 
 * 433 MHz section
 * With band high the follower output and the output pole take extra MIM capacitance, which
-* takes 2.6 to 3.7 times the carrier off the holds at 433 MHz. With band low each plate is
-* tied to its top node instead of left floating, because a floating plate is pulled below
-* vss by every step of the reading and leaks back through the off switch for tens of ns.
+* lowers the carrier at the holds 2.6 times at ff_cold and 3.7 to 5.7 times at the other
+* corners. With band low each plate is tied to its top node rather than left floating,
+* because a floating plate is pulled below vss by every step of the reading and leaks back
+* through the off switch for tens of ns.
 xinv_band band vss vss vdd vdd band_low sky130_fd_sc_hd__inv_1
-xcfb follower follower_plate sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF, 74 ohm at 433 MHz against the follower's 150 to 300 ohm
+xcfb follower follower_plate sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF, 74 ohm at 433 MHz against the follower's output resistance
 xsfb follower_plate band vss vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=1 ad=29 as=29 pd=200.58 ps=200.58 $ 5 ohm, well under the plate's reactance
 xtfb follower_plate band_low follower vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ only holds the plate at dc
 xcob v_det output_plate sky130_fd_pr__cap_mim_m3_1 w=27 l=27 $ 1.5 pF, doubles xco
