@@ -11,11 +11,13 @@ from .records import read_records, write_records
 from .stability import rollett, worst_stability
 from .stress import peak_across, return_loss_db, swing_share
 from .sweep_table import read_code_rows, write_code_rows
+from .windows import carrier_window, window_mean
 from .wrdata import read_wrdata
 
 __all__ = [
     "am_pm",
     "available_dbm",
+    "carrier_window",
     "code_from_levels",
     "compression",
     "curve_tone_flatness",
@@ -43,6 +45,7 @@ __all__ = [
     "small_signal_gain",
     "swing_share",
     "tone_flatness",
+    "window_mean",
     "worst",
     "worst_stability",
     "write_code_rows",
