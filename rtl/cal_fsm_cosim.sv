@@ -1,10 +1,10 @@
 `timescale 1ns / 1ps
 
 // d_cosim connects the first node of each list to the most significant bit,
-// so a deck lists [cmp rst_n clk] and [done det_en ... code[1] code[0]].
+// so a deck lists [cmp rst_n clk] and [code_at_limit done det_en ... code[1] code[0]].
 module cal_fsm_cosim (
     input  logic [2:0]  in_vec,
-    output logic [11:0] out_vec
+    output logic [12:0] out_vec
 );
 
   logic [2:0] in_known;
@@ -29,8 +29,7 @@ module cal_fsm_cosim (
       .latch   (out_vec[9]),
       .det_en  (out_vec[10]),
       .done    (out_vec[11]),
-      // the flag goes to the system's logic, and no analog block takes it
-      .code_at_limit()
+      .code_at_limit(out_vec[12])
   );
 
 endmodule
