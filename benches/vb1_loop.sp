@@ -9,13 +9,15 @@ rsource_p rf_inp 0 50
 rsource_n rf_inn 0 50
 rload rf_out 0 50
 
-* the transmit path and its bias as in erdrive, with the probe between vb1 and the replica gate.
+* the transmit path and its bias as in erdrive, with the band's passives and the probe between
+* vb1 and the replica gate.
 * The gate is a high impedance against vb1's 1/gm, so a series voltage probe alone gives the loop gain.
 xatt rf_inp rf_inn ap an att_in vdd vss input_atten
 xdriver ap an gp gn dp dn vb1 vcas vss driver
-xgate_coil_p gp vb1 coil l=15n
-xgate_coil_n gn vb1 coil l=15n
-xinterstage dp vdd dn sec vb2 transformer lp=10n ls=20n k=0.75 cp=10f cs=0.9p
+xgate_coil_p gp vb1 coil l={gate_coil}
+xgate_coil_n gn vb1 coil l={gate_coil}
+xinterstage dp vdd dn sec vb2 transformer lp={interstage_primary} ls={interstage_secondary}
++ k={interstage_coupling} cp={interstage_primary_cap} cs={interstage_secondary_cap}
 xstack sec drain vb2 ib_stack vpa vss output_stack
 xmatch drain rf_out vpa output_match
 xdac iref code4 code3 code2 code1 code0 vb1 replica_gate vcas ib_stack ib_det vdd vpa vss bias_dac

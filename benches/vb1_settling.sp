@@ -37,7 +37,9 @@ vband band_source 0 {vdd*band_select}
 xbuffer_band band_source vss vss vdd vdd band sky130_fd_sc_hd__buf_2
 
 .save v(xdut.vb1) v(xdut.vcas) v(xdut.vb2)
-.tran 0.1n 1700n 0 0.1n
+* The largest step is 0.0915 of a carrier period, 0.1 ns at 915 MHz. There is no tone, but the
+* band's coils and their resonances on vb1 and vb2 scale with the period.
+.tran {0.0915/carrier} 1700n 0 {0.0915/carrier}
 
 .control
 set num_threads=1
