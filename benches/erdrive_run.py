@@ -4,6 +4,7 @@ import re
 import shutil
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -11,9 +12,10 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "python"))
 
-from erdrive_measure import (code_from_levels, dbm_from_peak,  # noqa: E402
+from erdrive_measure import (carrier_window, code_from_levels, dbm_from_peak,  # noqa: E402
                              differential_available_dbm, differential_emf, fundamental,
-                             gain_at_output, read_wrdata, rising_crossing, settling_time)
+                             gain_at_output, read_wrdata, rising_crossing, settling_time,
+                             window_mean)
 
 LADDER_START = 150e-9
 LADDER_STEP = 100e-9
@@ -23,6 +25,10 @@ BIAS_NODES = ["v(xdut.vb1)", "v(xdut.vb2)"]
 BIAS_TOLERANCE = 0.1e-3
 BIAS_STOP = 1.5e-6
 BIAS_QUIET = 300e-9
+# Largest transient step as a fraction of the carrier period: 40 ps at 915 MHz, 27.3 points a
+# period. The bias-only run has no tone and steps 25 times coarser.
+STEP_FRACTION = 0.0366
+BIAS_STEP_FRACTION = 0.915
 # tone source resistance a side; the source-match case of make source-match changes it
 SOURCE_OHM = 50.0
 # static offset of the driver's ground above the bias DAC's, in V; a record models it
@@ -100,9 +106,52 @@ def standard_cell_include(header):
     return f".include {library}\n"
 
 
-def transient(stop):
-    """Analysis line of a transient to stop, on the step of every bench of the whole circuit."""
-    return f".tran 40p {stop:.6g} 0 40p\n"
+def largest_step(fraction=STEP_FRACTION):
+    """Largest transient step, a fixed fraction of the band's carrier period."""
+    return fraction / carrier()
+
+
+def transient(stop, fraction=STEP_FRACTION):
+    """Analysis line of a transient to stop, whose print and largest steps are a fixed fraction
+    of the carrier period."""
+    step = largest_step(fraction)
+    return f".tran {step:.6g} {stop:.6g} 0 {step:.6g}\n"
+
+
+def window(begin, end, events, align="start"):
+    """Start, stop and period count of the whole carrier periods that the segment from begin to
+    end holds, which must not cross an event of the bench's timeline."""
+    try:
+        start, cycles = carrier_window(begin, end, carrier(), events, align)
+    except ValueError as error:
+        raise BenchError(f"measurement window: {error}") from None
+    return start, start + cycles / carrier(), cycles
+
+
+def mean_over(columns, name, span):
+    """Mean of a saved vector over a window of whole periods."""
+    start, stop, _ = span
+    try:
+        return window_mean(columns["time"], columns[name], start, stop)
+    except (KeyError, ValueError) as error:
+        raise BenchError(f"mean of {name}: {error}") from None
+
+
+class Progress:
+    """Progress lines of a long bench, each written out at once with the seconds since it began.
+
+    signoff sends a command bench's output to command.log in the run folder and shows it only
+    when the bench ends, so these lines are what a user can follow there while it runs.
+    """
+
+    def __init__(self):
+        self.began = time.monotonic()
+
+    def __call__(self, message):
+        print(f"[{time.monotonic() - self.began:5.0f} s] {message}", flush=True)
+
+
+progress = Progress()
 
 
 def set_source_ohm(ohm):
@@ -222,18 +271,23 @@ def run_deck(env, name, body, analysis, vectors, with_logic):
     return read_wrdata(data)
 
 
-def output_dbm(columns, start, stop):
-    """Output power at the carrier over the whole cycles that fit in [start, stop]."""
-    cycles = int(np.floor((stop - start) * carrier()))
-    phasor = fundamental(columns["time"], columns["v(rf_out)"], carrier(), start, cycles)
-    return dbm_from_peak(abs(phasor), LOAD_OHM)
+def phasor(columns, name, span):
+    """Phasor of a saved vector at the carrier over a window of whole periods."""
+    start, _, cycles = span
+    try:
+        return fundamental(columns["time"], columns[name], carrier(), start, cycles)
+    except (KeyError, ValueError) as error:
+        raise BenchError(f"{name} at the carrier: {error}") from None
 
 
-def input_dbm(columns, start, stop):
+def output_dbm(columns, span):
+    """Output power at the carrier over a window of whole periods."""
+    return dbm_from_peak(abs(phasor(columns, "v(rf_out)", span)), LOAD_OHM)
+
+
+def input_dbm(columns, span):
     """Available power of the tone over the same window, from the sources' own EMF."""
-    cycles = int(np.floor((stop - start) * carrier()))
-    phasor = fundamental(columns["time"], columns["v(tone_p)"], carrier(), start, cycles)
-    return differential_available_dbm(abs(phasor), SOURCE_OHM)
+    return differential_available_dbm(abs(phasor(columns, "v(tone_p)", span)), SOURCE_OHM)
 
 
 def crossing(columns, name, level, after=0.0):
@@ -244,13 +298,13 @@ def crossing(columns, name, level, after=0.0):
         raise BenchError(f"{name}: {error}") from None
 
 
-def code_at(columns, time, vdd):
-    """Bias code read from the code pins at a time."""
-    levels = [float(np.interp(time, columns["time"], columns[f"v(code{bit})"])) for bit in range(5)]
+def code_at(columns, moment, vdd, pins=tuple(f"code{bit}" for bit in range(5))):
+    """Number read from logic pins at a time, least significant pin first."""
+    levels = [float(np.interp(moment, columns["time"], columns[f"v({pin})"])) for pin in pins]
     try:
         return code_from_levels(levels, vdd)
     except ValueError as error:
-        raise BenchError(f"code pins at {time:.3g} s: {error}") from None
+        raise BenchError(f"{', '.join(pins)} at {moment:.3g} s: {error}") from None
 
 
 def forced_code_lines(env, code, attenuate_at=1.0):
@@ -268,11 +322,11 @@ def forced_code_lines(env, code, attenuate_at=1.0):
 def bias_settling(env, code):
     """Time after the supply ramp starts at which vb1 and vb2 have settled at a code, with no tone.
 
-    Without a carrier the run takes 1 ns steps, so it costs a few seconds.
+    Without a carrier the run takes steps of most of a period, so it costs a few seconds.
     """
     body = "vtone_p tone_p 0 0\nvtone_n tone_n 0 0\n" + forced_code_lines(env, code)
-    columns = run_deck(env, f"bias_{code}", body, f".tran 1n {BIAS_STOP:.6g} 0 1n\n", BIAS_NODES,
-                       with_logic=False)
+    columns = run_deck(env, f"bias_{code}", body, transient(BIAS_STOP, BIAS_STEP_FRACTION),
+                       BIAS_NODES, with_logic=False)
     try:
         return max(settling_time(columns["time"], columns[node], BIAS_TOLERANCE, BIAS_QUIET)
                    for node in BIAS_NODES)
@@ -290,28 +344,29 @@ def ladder(env, code, drives_dbm, name, start=LADDER_START, extra_vectors=(), at
     """Input, output, gain and supply power at each drive point of one transient at a forced code.
 
     The first drive point lasts from the supply ramp to start plus one step, each later one a
-    step, and each is measured over the last window of its step.
+    step, and each is measured over the whole periods of the last window of its step.
     """
     steps = [(start + index * LADDER_STEP, emf_for_dbm(drive))
              for index, drive in enumerate(drives_dbm)]
     body = (tone_lines([(0.0, steps[0][1])] + steps[1:])
             + forced_code_lines(env, code, attenuate_at))
     stop = start + len(steps) * LADDER_STEP
+    events = [begin for begin, _ in steps[1:]] + [attenuate_at, stop]
+    progress(f"{name}: {len(steps)} drive points at code {code}, "
+             f"{stop * 1e9:.0f} ns of transient")
     columns = run_deck(env, name, body, transient(stop),
                        ["v(rf_out)", "v(tone_p)", "i(vvdd)", "i(vvpa)", *extra_vectors],
                        with_logic=False)
-    time = columns["time"]
     pin, pout, power, windows = [], [], [], []
     for index in range(len(steps)):
         end = start + (index + 1) * LADDER_STEP
-        begin = end - LADDER_WINDOW
-        windows.append((begin, end))
-        pin.append(input_dbm(columns, begin, end))
-        pout.append(output_dbm(columns, begin, end))
-        inside = (time >= begin) & (time <= end)
-        supply = (env["vdd"] * -np.trapezoid(columns["i(vvdd)"][inside], time[inside])
-                  + env["vpa"] * -np.trapezoid(columns["i(vvpa)"][inside], time[inside]))
-        power.append(supply / (time[inside][-1] - time[inside][0]) * 1e3)
+        span = window(end - LADDER_WINDOW, end, events)
+        windows.append(span)
+        pin.append(input_dbm(columns, span))
+        pout.append(output_dbm(columns, span))
+        supply = (env["vdd"] * -mean_over(columns, "i(vvdd)", span)
+                  + env["vpa"] * -mean_over(columns, "i(vvpa)", span))
+        power.append(supply * 1e3)
     pin, pout = np.array(pin), np.array(pout)
     return {"pin": pin, "pout": pout, "gain": pout - pin, "power": np.array(power),
             "columns": columns, "windows": windows}

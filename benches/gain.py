@@ -3,9 +3,9 @@ import sys
 
 import numpy as np
 
-from erdrive_run import (LADDER_STEP, BenchError, bias_settling, carrier, environment,
-                         gain_at_output, ladder, ladder_start)
-from erdrive_measure import fundamental, peak_across, return_loss_db, swing_share
+from erdrive_run import (LADDER_STEP, BenchError, bias_settling, environment, gain_at_output,
+                         ladder, ladder_start, mean_over, phasor, progress)
+from erdrive_measure import peak_across, return_loss_db, swing_share
 from whole import find_tone, start_up
 
 # drive points relative to the tone, small signal first
@@ -58,7 +58,7 @@ def stress(curve):
     mid-node share of the drain swing there, and the stack's idle current at small signal."""
     columns = curve["columns"]
     time = columns["time"]
-    begin, end = curve["windows"][len(LADDER_DB) - 1]
+    begin, end, _ = curve["windows"][len(LADDER_DB) - 1]
 
     def node(name):
         return columns[f"v(xdut.{name})"]
@@ -79,28 +79,23 @@ def stress(curve):
     result["stack_top_vds_v"] = peak_across(time, drain, mid, begin, end)
     result["stack_top_vdg_v"] = peak_across(time, drain, node("xstack.g2"), begin, end)
     result["stack_mid_share"] = swing_share(time, mid, drain, begin, end)
-    first_begin, first_end = curve["windows"][0]
-    inside = (time >= first_begin) & (time <= first_end)
-    choke = columns["l.xdut.xmatch.xchoke.lcoil#branch"][inside]
-    result["stack_idle_ma"] = float(abs(np.trapezoid(choke, time[inside]))
-                                    / (time[inside][-1] - time[inside][0]) * 1e3)
+    choke = mean_over(columns, "l.xdut.xmatch.xchoke.lcoil#branch", curve["windows"][0])
+    result["stack_idle_ma"] = abs(choke) * 1e3
     return result
 
 
 def input_match(curve):
     """Input step at the driver's input and return loss at rf_inp, at the tone, in both states."""
     columns = curve["columns"]
-    time = columns["time"]
     states = []
-    for begin, end in (curve["windows"][TONE_POINT], curve["windows"][-1]):
-        cycles = int(np.floor((end - begin) * carrier()))
+    for span in (curve["windows"][TONE_POINT], curve["windows"][-1]):
 
-        def phasor(positive, negative):
-            return fundamental(time, columns[positive] - columns[negative], carrier(), begin, cycles)
+        def difference(positive, negative):
+            return phasor(columns, positive, span) - phasor(columns, negative, span)
 
-        source = phasor("v(tone_p)", "v(tone_n)")
-        pin = phasor("v(rf_inp)", "v(rf_inn)")
-        drive = phasor("v(xdut.ap)", "v(xdut.an)")
+        source = difference("v(tone_p)", "v(tone_n)")
+        pin = difference("v(rf_inp)", "v(rf_inn)")
+        drive = difference("v(xdut.ap)", "v(xdut.an)")
         states.append((return_loss_db(source, pin, SOURCE_OHM), abs(drive)))
     (return_loss_0, drive_0), (return_loss_6, drive_6) = states
     return {"input_step_db": 20 * np.log10(drive_0 / drive_6),
@@ -123,6 +118,7 @@ def main():
         tone, result, calibrations = start_up(env)
         code = result["code"]
         print(f"calibrations = {calibrations}")
+        print(f"code_at_limit = {result['code_at_limit']}")
     else:
         code = options.code
         tone = options.tone_dbm if options.tone_dbm is not None else find_tone(env)
@@ -151,6 +147,7 @@ def main():
     neighbours = [n for n in (code - 1, code + 1) if 0 <= n <= 31]
     worse, steps, repeats = [], [], [abs(curve["ss_repeat_db"])]
     for neighbour in neighbours:
+        progress(f"neighbouring code {neighbour}")
         neighbour_curve = measure(env, neighbour, tone, NEIGHBOUR_DB)
         neighbour_dev6 = deviation(neighbour_curve, 6.0)
         print(f"ladder code {neighbour}: bias settled {neighbour_curve['settled_ns']:.0f} ns after "

@@ -5,9 +5,10 @@ from pathlib import Path
 
 import numpy as np
 
-from erdrive_run import (ROOT, SPICE_INIT, BenchError, bias_settling, carrier, environment,
-                         ladder, ladder_start, standard_cell_include)
-from erdrive_measure import differential_emf, fundamental, read_wrdata
+from erdrive_run import (ROOT, SPICE_INIT, STEP_FRACTION, BenchError, bias_settling, carrier,
+                         environment, ladder, ladder_start, largest_step, mean_over, phasor,
+                         progress, standard_cell_include, window)
+from erdrive_measure import differential_emf, read_wrdata
 from erdrive_measure.model_fit import (dac_weights, equivalent_time_constant, read_parameters,
                                        write_parameters)
 
@@ -60,8 +61,24 @@ DETECTOR_STEPS = [
     ("decision", 20e-9, 0.58, 1, "latch"),
 ]
 
+# The detector path takes half the step of the other transients and prints twice a step. The
+# code step of vb1 has no tone and takes 0.1 ns at 915 MHz, as vb1_settling does.
+DETECTOR_STEP_FRACTION = STEP_FRACTION / 2
+BIAS_STEP_FRACTION = 0.0915
+# means of the holds in the detector path: each window the whole periods of a segment this long
+HOLD_SEGMENT = 3e-9
+# a hold's switch opens this long after its control steps, through the kit buffer
+HOLD_OPENS = 0.6e-9
+
+
 def period():
     return 1.0 / carrier()
+
+
+def tran(stop, fraction=STEP_FRACTION, printed=None):
+    """A transient to stop in a deck's control, its largest step a fixed fraction of the period."""
+    step = largest_step(fraction)
+    return f"tran {largest_step(printed or fraction):.6g} {stop:.6g} 0 {step:.6g}\n"
 
 
 # transistor drives against the model: small signal, then the drives for +6 and +8 dBm out
@@ -252,20 +269,18 @@ def driver_phase(env, instances, network):
         + "rsource_p tone_p rf_inp 50\nrsource_n tone_n rf_inn 50\n"
         + f"btone_p tone_p 0 v = pwl(time, {points}) * sin(6.283185307 * {carrier():.6g} * time)\n"
         + f"btone_n tone_n 0 v = -pwl(time, {points}) * sin(6.283185307 * {carrier():.6g} * time)\n",
-        f"tran 40p {stop:.6g} 0 40p\nwrdata {data} v(tone_p) i(vmeter_p) i(vmeter_n)\n")
+        tran(stop) + f"wrdata {data} v(tone_p) i(vmeter_p) i(vmeter_n)\n")
     columns = read_columns(data)
-    time = columns["time"]
     gain = network[(network[:, 0] == BACK_CODE) & (network[:, 1] == 0)][0]
     magnitude = abs(complex(gain[2], gain[3]))
+    events = [BACK_START + index * DRIVER_STEP for index in range(1, len(DRIVER_DRIVES))] + [stop]
     rows = []
     for index, drive in enumerate(DRIVER_DRIVES):
         end = BACK_START + (index + 1) * DRIVER_STEP
-        begin = end - DRIVER_WINDOW
-        cycles = int(np.floor(DRIVER_WINDOW * carrier()))
-        tone = fundamental(time, columns["v(tone_p)"], carrier(), begin, cycles)
+        span = window(end - DRIVER_WINDOW, end, events)
+        tone = phasor(columns, "v(tone_p)", span)
         # a meter's current flows into the drain, so half their difference is the primary's
-        current = fundamental(time, (columns["i(vmeter_p)"] - columns["i(vmeter_n)"]) / 2,
-                              carrier(), begin, cycles)
+        current = (phasor(columns, "i(vmeter_p)", span) - phasor(columns, "i(vmeter_n)", span)) / 2
         rows.append((magnitude * 2 * abs(tone), abs(current),
                      float(np.degrees(np.angle(current / tone)))))
     phases = np.unwrap(np.radians([row[2] for row in rows]))
@@ -286,7 +301,7 @@ def bias_time_constant(env, instances):
         env, "bias_step",
         circuit + SUPPLIES + steps + pin_sources()
         + "rsource_p rf_inp 0 50\nrsource_n rf_inn 0 50\nrload rf_out 0 50\n",
-        f"tran 0.1n 200n\nwrdata {data} v(vb1)\n")
+        tran(200e-9, BIAS_STEP_FRACTION) + f"wrdata {data} v(vb1)\n")
     columns = read_columns(data)
     try:
         return equivalent_time_constant(columns["time"], columns["v(vb1)"], 40.1e-9, 1e-3, 20e-9)
@@ -315,19 +330,16 @@ def back(env, instances):
         + "rsource_p rf_inp 0 50\nrsource_n rf_inn 0 50\nrload rf_out 0 50\n"
         + f"bdrive dp dn i = pwl(time, {points}) * sin(6.283185307 * {carrier():.6g} * time)\n"
         + f"bprobe probe 0 v = pwl(time, {points}) * sin(6.283185307 * {carrier():.6g} * time)\n",
-        f"tran 40p {stop:.6g} 0 40p\nwrdata {data} v(rf_out) v(probe) i(vvpa)\n")
+        tran(stop) + f"wrdata {data} v(rf_out) v(probe) i(vvpa)\n")
     columns = read_columns(data)
-    time = columns["time"]
+    events = [BACK_START + index * BACK_STEP for index in range(1, len(BACK_DRIVES))] + [stop]
     rows = []
     for index, drive in enumerate(BACK_DRIVES):
         end = BACK_START + (index + 1) * BACK_STEP
-        begin = end - BACK_WINDOW
-        cycles = int(np.floor(BACK_WINDOW * carrier()))
-        output = fundamental(time, columns["v(rf_out)"], carrier(), begin, cycles)
-        reference = fundamental(time, columns["v(probe)"], carrier(), begin, cycles)
-        inside = (time >= begin) & (time <= end)
-        supply = -np.trapezoid(columns["i(vvpa)"][inside], time[inside]) / (
-            time[inside][-1] - time[inside][0])
+        span = window(end - BACK_WINDOW, end, events)
+        output = phasor(columns, "v(rf_out)", span)
+        reference = phasor(columns, "v(probe)", span)
+        supply = -mean_over(columns, "i(vvpa)", span)
         rows.append((drive, abs(output), np.degrees(np.angle(output / reference)), supply))
     phases = np.unwrap(np.radians([row[2] for row in rows]))
     return [(d, v, float(np.degrees(p)), s) for (d, v, _, s), p in zip(rows, phases)]
@@ -379,18 +391,25 @@ def detector_path(env, instances):
     run_block_deck(
         env, "detector",
         circuit + SUPPLIES + code_sources(BACK_CODE) + "vatt_in att_in 0 0\n" + controls + source,
-        f"tran 10p {stop:.6g} 0 20p\n"
-        f"wrdata {data} v(rf_out) v(det_in) v(v_det) v(hold_a) v(hold_b) v(latch) v(cmp)\n")
+        tran(stop, DETECTOR_STEP_FRACTION, DETECTOR_STEP_FRACTION / 2)
+        + f"wrdata {data} v(rf_out) v(det_in) v(v_det) v(hold_a) v(hold_b) v(latch) v(cmp)\n")
     columns = read_columns(data)
     time = columns["time"]
-    cycles = int(np.floor(10e-9 * carrier()))
+    events = list(starts[1:])
 
     def amplitude(name, end):
-        return abs(fundamental(time, columns[name], carrier(), end - cycles * period(), cycles))
+        return abs(phasor(columns, name, window(end - 10e-9, end, events, "end")))
 
     grid, det_mean = moving_period_mean(time, columns["v(v_det)"])
 
-    def mean(name, begin, end):
+    def one_period_mean(end):
+        window(end - period(), end, events, "end")
+        return float(np.interp(end, grid, det_mean))
+
+    def held_mean(name, begin, end, align):
+        return mean_over(columns, name, window(begin, end, events, align))
+
+    def logic_level(name, begin, end):
         inside = (time >= begin) & (time <= end)
         return float(np.mean(columns[name][inside]))
 
@@ -399,8 +418,7 @@ def detector_path(env, instances):
         end = starts[index + 1]
         ends.setdefault(kind, []).append((starts[index], end))
         if kind in ("rest", "law", "law_settling"):
-            law.append((amplitude("v(det_in)", end) if level > 0 else 0.0,
-                        float(np.interp(end, grid, det_mean))))
+            law.append((amplitude("v(det_in)", end) if level > 0 else 0.0, one_period_mean(end)))
     law.sort()
     (_, direct_end), = ends["law_settling"]
     (_, switched_end), = ends["tap"]
@@ -410,39 +428,41 @@ def detector_path(env, instances):
     (settling_start, settling_end), = ends["law_settling"]
     (a_start, a_end), = ends["reading_a"]
     try:
-        window = (grid > settling_start - 20e-9) & (grid <= settling_end)
-        detector_tau = equivalent_time_constant(grid[window], det_mean[window],
+        step = (grid > settling_start - 20e-9) & (grid <= settling_end)
+        detector_tau = equivalent_time_constant(grid[step], det_mean[step],
                                                 settling_start + 0.5e-9, 1e-2, 3 * period())
-        hold_grid, hold_mean = moving_period_mean(time, columns["v(hold_a)"])
-        window = (hold_grid > a_start - 5e-9) & (hold_grid <= a_end - 0.2e-9)
-        hold_tau = equivalent_time_constant(hold_grid[window], hold_mean[window],
+        hold_grid, hold_a_mean = moving_period_mean(time, columns["v(hold_a)"])
+        step = (hold_grid > a_start - 5e-9) & (hold_grid <= a_end - 0.2e-9)
+        hold_tau = equivalent_time_constant(hold_grid[step], hold_a_mean[step],
                                             a_start + 0.5e-9, 1e-2, 3 * period())
     except ValueError as error:
         raise BenchError(f"detector path settling: {error}") from None
 
-    # pedestal: a hold's level a few ns after it opens less its level just before;
+    # pedestal: a hold's level a few ns after it opens less its level until its control steps;
     # droop: each hold's slope from then until the first decision
     (b_start, b_end), _ = ends["reading_b"]
     (_, held_end), = ends["held"]
-    opened_a, opened_b = a_end + 0.6e-9, b_end + 0.6e-9
-    pedestal_a = (mean("v(hold_a)", opened_a + 2e-9, opened_a + 2e-9 + 2 * period())
-                  - mean("v(hold_a)", opened_a - 2 * period() - 0.5e-9, opened_a - 0.5e-9))
-    pedestal_b = (mean("v(hold_b)", opened_b + 2e-9, opened_b + 2e-9 + 2 * period())
-                  - mean("v(hold_b)", opened_b - 2 * period() - 0.5e-9, opened_b - 0.5e-9))
-    droop_a = ((mean("v(hold_a)", held_end - 3e-9, held_end)
-                - mean("v(hold_a)", opened_a + 2e-9, opened_a + 5e-9))
-               / (held_end - opened_a - 5.5e-9))
-    droop_b = ((mean("v(hold_b)", held_end - 3e-9, held_end)
-                - mean("v(hold_b)", opened_b + 2e-9, opened_b + 5e-9))
-               / (held_end - opened_b - 5.5e-9))
+    pedestals, droops = [], []
+    for name, closing in (("v(hold_a)", a_end), ("v(hold_b)", b_end)):
+        opened = closing + HOLD_OPENS
+        tracking = held_mean(name, closing - HOLD_SEGMENT, closing, "end")
+        early = window(opened + 2e-9, opened + 2e-9 + HOLD_SEGMENT, events, "start")
+        late = window(held_end - HOLD_SEGMENT, held_end, events, "end")
+        level = mean_over(columns, name, early)
+        pedestals.append(level - tracking)
+        droops.append((mean_over(columns, name, late) - level)
+                      / ((late[0] + late[1]) / 2 - (early[0] + early[1]) / 2))
+    pedestal_a, pedestal_b = pedestals
+    droop_a, droop_b = droops
 
     # the two decisions: cmp must take opposite levels, and the one that moves it gives the delay
     vdd = env["vdd"]
     decisions = []
     for begin, end in ends["decision"]:
-        difference = mean("v(hold_a)", begin - 3e-9, begin) - mean("v(hold_b)", begin - 3e-9, begin)
-        before = mean("v(cmp)", begin - 3e-9, begin) > vdd / 2
-        after = mean("v(cmp)", end - 2e-9, end) > vdd / 2
+        difference = (held_mean("v(hold_a)", begin - HOLD_SEGMENT, begin, "end")
+                      - held_mean("v(hold_b)", begin - HOLD_SEGMENT, begin, "end"))
+        before = logic_level("v(cmp)", begin - 3e-9, begin) > vdd / 2
+        after = logic_level("v(cmp)", end - 2e-9, end) > vdd / 2
         rose = np.nonzero((time > begin) & (columns["v(latch)"] > vdd / 2))[0]
         if rose.size == 0:
             raise BenchError("the latch pin never rose in the detector deck")
@@ -472,10 +492,16 @@ def detector_path(env, instances):
 def fit(env):
     """Block simulations at the corner, and the model's parameters drawn from them."""
     instances = erdrive_instances()
+    progress(f"block simulations at {carrier() / 1e6:.6g} MHz: driver transfer, code law and "
+             "input network")
     measured = front(env, instances)
+    progress("block simulations: vb1 after a code step")
     tau_bias = bias_time_constant(env, instances)
+    progress(f"block simulations: driver phase ladder, {len(DRIVER_DRIVES)} drive points")
     driver_side = driver_phase(env, instances, measured["network"])
+    progress(f"block simulations: output side ladder, {len(BACK_DRIVES)} drive points")
     output_side = back(env, instances)
+    progress(f"block simulations: detector path, {len(DETECTOR_STEPS)} steps")
     path = detector_path(env, instances)
 
     operating = measured["operating"]
@@ -567,10 +593,9 @@ def transistors(env, code, drives):
     points = ladder(env, code, list(drives) + [drives[0]], "transistors", ladder_start(settled))
     columns = points["columns"]
     phases = []
-    for begin, end in points["windows"][:len(drives)]:
-        cycles = int(np.floor((end - begin) * carrier()))
-        output = fundamental(columns["time"], columns["v(rf_out)"], carrier(), begin, cycles)
-        tone = fundamental(columns["time"], columns["v(tone_p)"], carrier(), begin, cycles)
+    for span in points["windows"][:len(drives)]:
+        output = phasor(columns, "v(rf_out)", span)
+        tone = phasor(columns, "v(tone_p)", span)
         phases.append(float(np.degrees(np.angle(output / tone))))
     return (points["pout"][:len(drives)], points["power"][:len(drives)],
             np.unwrap(phases, period=360),
@@ -586,8 +611,10 @@ def main():
                       "simulations of this corner, for model/erdrive_model.sv"])
     read_parameters(parameters)
 
+    progress("the model calibrates in Icarus")
     model = run_model(env, parameters)
     code = int(model["code"])
+    progress(f"the model chose code {code}; the transistors follow at that code")
     drives = [model["pin_ss_dbm"], model["pin6_dbm"], model["pin8_dbm"]]
     measured, supply, phases, repeat = transistors(env, code, drives)
     errors = []

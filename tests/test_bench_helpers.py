@@ -13,14 +13,18 @@ import erdrive_run  # noqa: E402
 import gain  # noqa: E402
 
 
-@pytest.fixture
-def band_433(tmp_path, monkeypatch):
-    band = tmp_path / "band_433.spice"
-    band.write_text("* a band\n.param carrier=433e6\n.param band_select=1\n")
-    header = tmp_path / "header.spice"
-    header.write_text(f'.temp 27\n.include "/kit/cells.spice"\n.include "{band}"\n')
+def use_band(folder, monkeypatch, band, carrier):
+    path = folder / f"band_{band}.spice"
+    path.write_text(f"* a band\n.param carrier={carrier}\n.param band_select=1\n")
+    header = folder / f"header_{band}.spice"
+    header.write_text(f'.temp 27\n.include "/kit/cells.spice"\n.include "{path}"\n')
     monkeypatch.setenv("SIGNOFF_HEADER", str(header))
     erdrive_run.carrier.cache_clear()
+
+
+@pytest.fixture
+def band_433(tmp_path, monkeypatch):
+    use_band(tmp_path, monkeypatch, 433, "433e6")
     yield
     erdrive_run.carrier.cache_clear()
 
@@ -150,40 +154,94 @@ def test_standard_cells_fail_without_a_kit(tmp_path, monkeypatch):
         erdrive_run.standard_cell_include("* tt\n")
 
 
-def fake_calibrations(monkeypatch, outputs):
-    """Calibrations whose output is the tone plus the next gain in outputs."""
+def fake_calibrations(monkeypatch, output):
+    """Calibrations whose output at a tone is output(tone)."""
     import whole
     tones = []
 
     def calibrate(env, tone, name):
         tones.append(tone)
-        return {"code": 16, "pout_tone": tone + outputs[len(tones) - 1]}
+        return {"code": 16, "code_at_limit": 0, "pout_tone": output(tone)}
 
     monkeypatch.setattr(whole, "find_tone", lambda env: -10.0)
     monkeypatch.setattr(whole, "calibrate", calibrate)
     return whole, tones
 
 
-def test_start_up_corrects_the_tone_until_the_output_lands(monkeypatch):
-    # gains of 17, 16.5 and 16.45 dB: +7, +5.5, then +6.05 dBm
-    whole, tones = fake_calibrations(monkeypatch, [17.0, 16.5, 16.45])
-    tone, result, count = whole.start_up({})
+def test_start_up_divides_the_miss_by_the_recorded_slope(monkeypatch):
+    # +6.68 dBm at -10 dBm, and 0.59 dB of output per dB of tone as recorded at ss_hot
+    whole, tones = fake_calibrations(monkeypatch, lambda tone: 6.68 + 0.59 * (tone + 10.0))
+    tone, result, count = whole.start_up({"corner": "ss_hot"})
+    assert count == 2
+    assert tones == pytest.approx([-10.0, -10.0 - 0.68 / 0.59])
+    assert result["pout_tone"] == pytest.approx(6.0)
+    # below +6 dBm at tt, whose recorded slope is 0.82, the tone rises
+    whole, tones = fake_calibrations(monkeypatch, lambda tone: 5.5 + 0.82 * (tone + 10.0))
+    assert whole.start_up({"corner": "tt"})[2] == 2
+    assert tones[1] == pytest.approx(-10.0 + 0.5 / 0.82)
+
+
+def test_start_up_takes_the_measured_slope_for_a_third_calibration(monkeypatch):
+    # a slope of 0.3 where 0.59 is recorded: +7, then +6.49, then the measured slope lands it
+    whole, tones = fake_calibrations(monkeypatch, lambda tone: 7.0 + 0.3 * (tone + 10.0))
+    tone, result, count = whole.start_up({"corner": "ss_hot"})
     assert count == 3
-    assert tones == pytest.approx([-10.0, -11.0, -10.5])
-    assert tone == pytest.approx(-10.5) and result["pout_tone"] == pytest.approx(5.95)
+    assert tones == pytest.approx([-10.0, -10.0 - 1 / 0.59, -10.0 - 1 / 0.3])
+    assert result["pout_tone"] == pytest.approx(6.0)
+
+
+def test_start_up_keeps_the_recorded_slope_when_the_measured_one_is_implausible(monkeypatch):
+    # the output rose while the tone fell, so the third step again divides by 0.59
+    outputs = iter([7.0, 7.2, 6.1])
+    whole, tones = fake_calibrations(monkeypatch, lambda tone: next(outputs))
+    assert whole.start_up({"corner": "ss_hot"})[2] == 3
+    assert tones == pytest.approx([-10.0, -10.0 - 1 / 0.59, -10.0 - 1 / 0.59 - 1.2 / 0.59])
 
 
 def test_start_up_stops_at_the_first_landing(monkeypatch):
-    whole, tones = fake_calibrations(monkeypatch, [16.15, 99.0, 99.0])
-    assert whole.start_up({})[2] == 1
-    # +5.75 dBm, then 0.25 dB more tone at 0.1 dB more gain
-    whole, tones = fake_calibrations(monkeypatch, [15.75, 15.85, 99.0])
-    _, result, count = whole.start_up({})
-    assert count == 2 and result["pout_tone"] == pytest.approx(6.1)
+    whole, tones = fake_calibrations(monkeypatch, lambda tone: 6.15 if tone == -10.0 else 99.0)
+    assert whole.start_up({"corner": "tt"})[2] == 1
+    assert tones == [-10.0]
+
+
+def test_start_up_of_a_corner_without_a_record_takes_the_mean_slope(monkeypatch):
+    # the mean of 0.82, 0.62, 0.59 and 0.56 is 0.6475
+    whole, tones = fake_calibrations(monkeypatch, lambda tone: 6.9 + 0.6475 * (tone + 10.0))
+    assert whole.start_up({"corner": "ff_hot_low"})[2] == 2
+    assert tones[1] == pytest.approx(-10.0 - 0.9 / 0.6475)
 
 
 def test_start_up_fails_when_the_output_does_not_land(monkeypatch):
-    whole, tones = fake_calibrations(monkeypatch, [17.0, 15.0, 17.0])
+    outputs = iter([7.0, 5.0, 7.0])
+    whole, tones = fake_calibrations(monkeypatch, lambda tone: next(outputs))
     with pytest.raises(erdrive_run.BenchError, match="3 calibrations"):
-        whole.start_up({})
+        whole.start_up({"corner": "tt"})
     assert len(tones) == 3
+
+
+def test_transient_step_is_a_fixed_fraction_of_the_period(band_433, tmp_path, monkeypatch):
+    assert erdrive_run.transient(1e-6) == ".tran 8.45266e-11 1e-06 0 8.45266e-11\n"
+    use_band(tmp_path, monkeypatch, 915, "915e6")
+    assert erdrive_run.transient(1.45e-6) == ".tran 4e-11 1.45e-06 0 4e-11\n"
+    assert erdrive_run.transient(1.5e-6, erdrive_run.BIAS_STEP_FRACTION) == \
+        ".tran 1e-09 1.5e-06 0 1e-09\n"
+
+
+def test_bench_window_fails_where_it_crosses_an_event(band_433):
+    start, stop, cycles = erdrive_run.window(1200e-9, 1300e-9, [1075e-9, 1300e-9, 1450e-9])
+    assert cycles == 43 and stop == pytest.approx(start + 43 / 433e6)
+    with pytest.raises(erdrive_run.BenchError, match="crosses the event at 1250"):
+        erdrive_run.window(1200e-9, 1300e-9, [1250e-9])
+
+
+def test_code_and_flag_read_from_logic_pins():
+    time = np.array([0.0, 1e-6, 2e-6])
+    high, low = [1.8, 1.8, 1.8], [0.0, 0.0, 0.0]
+    columns = {"time": time, "v(code0)": high, "v(code1)": low, "v(code2)": high,
+               "v(code3)": low, "v(code4)": low, "v(code_at_limit)": [0.0, 0.0, 1.8]}
+    assert erdrive_run.code_at(columns, 1.5e-6, 1.8) == 5
+    assert erdrive_run.code_at(columns, 1.9e-6, 1.8, ("code_at_limit",)) == 1
+    assert erdrive_run.code_at(columns, 0.5e-6, 1.8, ("code_at_limit",)) == 0
+    # halfway up its edge the flag is no logic level
+    with pytest.raises(erdrive_run.BenchError):
+        erdrive_run.code_at(columns, 1.5e-6, 1.8, ("code_at_limit",))
