@@ -142,6 +142,18 @@ replica-offset: rtl venv extracted
 		cat $(BUILD)/replica_offset_$$offset.log; [ $$status -eq 0 ] || exit $$status; \
 	done
 
+# The whole circuit calibrating with no tone at the input, as at bring-up, at the typical corner
+# in both bands. Not part of make test.
+.PHONY: no-tone
+no-tone: rtl venv extracted
+	mkdir -p $(BUILD)
+	for band in 915 433; do \
+		signoff sim signoff/erdrive.toml whole_no_tone --corner tt -D band=$$band \
+			> $(BUILD)/no_tone_$$band.log 2>&1; \
+		status=$$?; echo "$$band MHz band, no tone at the input:"; cat $(BUILD)/no_tone_$$band.log; \
+		[ $$status -eq 0 ] || exit $$status; \
+	done
+
 # The model's parameters at each corner, as the model bench fits them from block simulations on
 # the extracted core. They are committed for the logic bench and the model's records, which run
 # on the model alone.
