@@ -20,6 +20,9 @@ from erdrive_measure import (carrier_window, code_from_levels, dbm_from_peak,  #
 LADDER_START = 150e-9
 LADDER_STEP = 100e-9
 LADDER_WINDOW = 60e-9
+# A ladder's small signal repeated after its top drive lasts two steps, because the output
+# network rings down from 28 dB above for about 30 ns at 915 MHz and 80 ns at 433 MHz.
+REPEAT_STEPS = 2
 BIAS_NODES = ["v(xdut.vb1)", "v(xdut.vb2)"]
 # 0.1 mV of vb1 is about 0.01 dB of gain
 BIAS_TOLERANCE = 0.1e-3
@@ -340,17 +343,28 @@ def ladder_start(settled):
     return max(LADDER_START, settled - (LADDER_STEP - LADDER_WINDOW))
 
 
-def ladder(env, code, drives_dbm, name, start=LADDER_START, extra_vectors=(), attenuate_at=1.0):
+def ladder_ends(start, lengths):
+    """End of each drive point of a ladder whose points last the given numbers of steps."""
+    return [start + count * LADDER_STEP for count in np.cumsum(lengths)]
+
+
+def ladder(env, code, drives_dbm, name, start=LADDER_START, extra_vectors=(), attenuate_at=1.0,
+           lengths=None):
     """Input, output, gain and supply power at each drive point of one transient at a forced code.
 
-    The first drive point lasts from the supply ramp to start plus one step, each later one a
-    step, and each is measured over the whole periods of the last window of its step.
+    The first drive point lasts from the supply ramp to start plus its length, each later one its
+    length, one step unless lengths says more, and each is measured over the whole periods of the
+    last window of its length.
     """
-    steps = [(start + index * LADDER_STEP, emf_for_dbm(drive))
-             for index, drive in enumerate(drives_dbm)]
+    lengths = [1] * len(drives_dbm) if lengths is None else list(lengths)
+    if len(lengths) != len(drives_dbm) or min(lengths) < 1:
+        raise BenchError(f"{len(drives_dbm)} drive points need as many lengths of a step or more")
+    ends = ladder_ends(start, lengths)
+    steps = [(begin, emf_for_dbm(drive))
+             for begin, drive in zip([start] + ends[:-1], drives_dbm)]
     body = (tone_lines([(0.0, steps[0][1])] + steps[1:])
             + forced_code_lines(env, code, attenuate_at))
-    stop = start + len(steps) * LADDER_STEP
+    stop = ends[-1]
     events = [begin for begin, _ in steps[1:]] + [attenuate_at, stop]
     progress(f"{name}: {len(steps)} drive points at code {code}, "
              f"{stop * 1e9:.0f} ns of transient")
@@ -358,8 +372,7 @@ def ladder(env, code, drives_dbm, name, start=LADDER_START, extra_vectors=(), at
                        ["v(rf_out)", "v(tone_p)", "i(vvdd)", "i(vvpa)", *extra_vectors],
                        with_logic=False)
     pin, pout, power, windows = [], [], [], []
-    for index in range(len(steps)):
-        end = start + (index + 1) * LADDER_STEP
+    for end in ends:
         span = window(end - LADDER_WINDOW, end, events)
         windows.append(span)
         pin.append(input_dbm(columns, span))

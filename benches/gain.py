@@ -3,8 +3,8 @@ import sys
 
 import numpy as np
 
-from erdrive_run import (LADDER_STEP, BenchError, bias_settling, environment, gain_at_output,
-                         ladder, ladder_start, mean_over, phasor, progress)
+from erdrive_run import (REPEAT_STEPS, BenchError, bias_settling, environment, gain_at_output,
+                         ladder, ladder_ends, ladder_start, mean_over, phasor, progress)
 from erdrive_measure import peak_across, return_loss_db, swing_share
 from whole import find_tone, start_up
 
@@ -37,13 +37,15 @@ def measure(env, code, tone_dbm, offsets_db=LADDER_DB, extra_vectors=(), input_s
     """
     settled = bias_settling(env, code)
     drives = [tone_dbm + offset for offset in list(offsets_db) + [offsets_db[0]]]
+    lengths = [1] * len(offsets_db) + [REPEAT_STEPS]
     start = ladder_start(settled)
     attenuate_at = 1.0
     if input_states:
-        attenuate_at = start + len(drives) * LADDER_STEP
+        attenuate_at = ladder_ends(start, lengths)[-1]
         drives += [tone_dbm, tone_dbm]
+        lengths += [1, 1]
     points = ladder(env, code, drives, f"ladder_{code}", start, extra_vectors=extra_vectors,
-                    attenuate_at=attenuate_at)
+                    attenuate_at=attenuate_at, lengths=lengths)
     count = len(offsets_db)
     curve = {key: points[key][:count] for key in ("pin", "pout", "gain", "power")}
     curve["ss_repeat_db"] = float(points["gain"][count] - points["gain"][0])

@@ -5,9 +5,9 @@ from pathlib import Path
 
 import numpy as np
 
-from erdrive_run import (ROOT, SPICE_INIT, STEP_FRACTION, BenchError, bias_settling, carrier,
-                         environment, ladder, ladder_start, largest_step, mean_over, phasor,
-                         progress, standard_cell_include, window)
+from erdrive_run import (REPEAT_STEPS, ROOT, SPICE_INIT, STEP_FRACTION, BenchError,
+                         bias_settling, carrier, environment, ladder, ladder_start, largest_step,
+                         mean_over, phasor, progress, standard_cell_include, window)
 from erdrive_measure import differential_emf, read_wrdata
 from erdrive_measure.model_fit import (dac_weights, equivalent_time_constant, read_parameters,
                                        write_parameters)
@@ -590,7 +590,8 @@ def transistors(env, code, drives):
     """Output power, supply power and output phase against the tone of the whole transmit path
     on transistors at a forced code."""
     settled = bias_settling(env, code)
-    points = ladder(env, code, list(drives) + [drives[0]], "transistors", ladder_start(settled))
+    points = ladder(env, code, list(drives) + [drives[0]], "transistors", ladder_start(settled),
+                    lengths=[1] * len(drives) + [REPEAT_STEPS])
     columns = points["columns"]
     phases = []
     for span in points["windows"][:len(drives)]:

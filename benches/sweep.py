@@ -1,8 +1,8 @@
 import argparse
 import sys
 
-from erdrive_run import (LOAD_OHM, SOURCE_OHM, BenchError, bias_settling, carrier, environment,
-                         forced_code_lines, ladder, ladder_start, run_deck)
+from erdrive_run import (LOAD_OHM, REPEAT_STEPS, SOURCE_OHM, BenchError, bias_settling, carrier,
+                         environment, forced_code_lines, ladder, ladder_start, run_deck)
 from erdrive_measure import compression, dbm_from_peak, differential_available_dbm, write_code_rows
 
 # outputs that the drive points give at the estimated small-signal gain, small signal first and last
@@ -49,7 +49,8 @@ def measure_code(env, code):
         settled = bias_settling(env, code)
         row["settle_ns"] = settled * 1e9
         drives = [level - row["ss_estimate_db"] for level in PLAN_DBM]
-        points = ladder(env, code, drives, f"ladder_{code}", ladder_start(settled))
+        points = ladder(env, code, drives, f"ladder_{code}", ladder_start(settled),
+                        lengths=[1] * (len(drives) - 1) + [REPEAT_STEPS])
     except (BenchError, ValueError) as error:
         row["reason"] = f"simulation failed: {error}"
         return row, False

@@ -245,3 +245,9 @@ def test_code_and_flag_read_from_logic_pins():
     # halfway up its edge the flag is no logic level
     with pytest.raises(erdrive_run.BenchError):
         erdrive_run.code_at(columns, 1.5e-6, 1.8, ("code_at_limit",))
+
+
+def test_ladder_points_end_after_their_lengths_of_a_step():
+    ends = erdrive_run.ladder_ends(150e-9, [1, 1, erdrive_run.REPEAT_STEPS, 1])
+    assert ends == pytest.approx([250e-9, 350e-9, 550e-9, 650e-9])
+    assert erdrive_run.ladder_ends(200e-9, [3]) == pytest.approx([500e-9])
