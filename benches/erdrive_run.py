@@ -358,7 +358,8 @@ def ladder(env, code, drives_dbm, name, start=LADDER_START, extra_vectors=(), at
     """
     lengths = [1] * len(drives_dbm) if lengths is None else list(lengths)
     if len(lengths) != len(drives_dbm) or min(lengths) < 1:
-        raise BenchError(f"{len(drives_dbm)} drive points need as many lengths of a step or more")
+        raise BenchError(f"each of the {len(drives_dbm)} drive points needs a length of one "
+                         "step or more")
     ends = ladder_ends(start, lengths)
     steps = [(begin, emf_for_dbm(drive))
              for begin, drive in zip([start] + ends[:-1], drives_dbm)]
