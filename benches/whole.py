@@ -9,10 +9,10 @@ TONE_OUTPUT_DBM = 6.0
 TONE_TOLERANCE_DB = 0.2
 CALIBRATIONS = 3
 # Calibrated output against the tone, in dB per dB: the least-squares slope of the model's
-# calibrations at tones from 2 dB below to 2 dB above the nominal level, with no comparator
-# offset (Model records, Calibration over tone and offset, at 915 MHz). A corner without a
-# record takes their mean.
-RECORDED_SLOPES = {"tt": 0.82, "ss_cold": 0.62, "ss_hot": 0.59, "ff_cold": 0.56}
+# calibrations at the seven tones from 3 dB below to 3 dB above the nominal level, with no
+# comparator offset (Model records, Calibration over tone and offset, at 915 MHz). A corner
+# without a record takes their mean.
+RECORDED_SLOPES = {"tt": 0.77, "ss_cold": 0.67, "ss_hot": 0.60, "ff_cold": 0.62}
 # Two calibrations give a measured slope, which replaces the recorded one if it is plausible:
 # a tone that falls with the output, by less than it.
 MEASURED_SLOPES = (0.2, 1.2)

@@ -169,33 +169,33 @@ def fake_calibrations(monkeypatch, output):
 
 
 def test_start_up_divides_the_miss_by_the_recorded_slope(monkeypatch):
-    # +6.68 dBm at -10 dBm, and 0.59 dB of output per dB of tone as recorded at ss_hot
-    whole, tones = fake_calibrations(monkeypatch, lambda tone: 6.68 + 0.59 * (tone + 10.0))
+    # +6.68 dBm at -10 dBm, and 0.6 dB of output per dB of tone as recorded at ss_hot
+    whole, tones = fake_calibrations(monkeypatch, lambda tone: 6.68 + 0.6 * (tone + 10.0))
     tone, result, count = whole.start_up({"corner": "ss_hot"})
     assert count == 2
-    assert tones == pytest.approx([-10.0, -10.0 - 0.68 / 0.59])
+    assert tones == pytest.approx([-10.0, -10.0 - 0.68 / 0.6])
     assert result["pout_tone"] == pytest.approx(6.0)
-    # below +6 dBm at tt, whose recorded slope is 0.82, the tone rises
-    whole, tones = fake_calibrations(monkeypatch, lambda tone: 5.5 + 0.82 * (tone + 10.0))
+    # below +6 dBm at tt, whose recorded slope is 0.77, the tone rises
+    whole, tones = fake_calibrations(monkeypatch, lambda tone: 5.5 + 0.77 * (tone + 10.0))
     assert whole.start_up({"corner": "tt"})[2] == 2
-    assert tones[1] == pytest.approx(-10.0 + 0.5 / 0.82)
+    assert tones[1] == pytest.approx(-10.0 + 0.5 / 0.77)
 
 
 def test_start_up_takes_the_measured_slope_for_a_third_calibration(monkeypatch):
-    # a slope of 0.3 where 0.59 is recorded: +7, then +6.49, then the measured slope lands it
+    # a slope of 0.3 where 0.6 is recorded: +7, then +6.5, then the measured slope lands it
     whole, tones = fake_calibrations(monkeypatch, lambda tone: 7.0 + 0.3 * (tone + 10.0))
     tone, result, count = whole.start_up({"corner": "ss_hot"})
     assert count == 3
-    assert tones == pytest.approx([-10.0, -10.0 - 1 / 0.59, -10.0 - 1 / 0.3])
+    assert tones == pytest.approx([-10.0, -10.0 - 1 / 0.6, -10.0 - 1 / 0.3])
     assert result["pout_tone"] == pytest.approx(6.0)
 
 
 def test_start_up_keeps_the_recorded_slope_when_the_measured_one_is_implausible(monkeypatch):
-    # the output rose while the tone fell, so the third step again divides by 0.59
+    # the output rose while the tone fell, so the third step again divides by 0.6
     outputs = iter([7.0, 7.2, 6.1])
     whole, tones = fake_calibrations(monkeypatch, lambda tone: next(outputs))
     assert whole.start_up({"corner": "ss_hot"})[2] == 3
-    assert tones == pytest.approx([-10.0, -10.0 - 1 / 0.59, -10.0 - 1 / 0.59 - 1.2 / 0.59])
+    assert tones == pytest.approx([-10.0, -10.0 - 1 / 0.6, -10.0 - 1 / 0.6 - 1.2 / 0.6])
 
 
 def test_start_up_stops_at_the_first_landing(monkeypatch):
@@ -205,10 +205,10 @@ def test_start_up_stops_at_the_first_landing(monkeypatch):
 
 
 def test_start_up_of_a_corner_without_a_record_takes_the_mean_slope(monkeypatch):
-    # the mean of 0.82, 0.62, 0.59 and 0.56 is 0.6475
-    whole, tones = fake_calibrations(monkeypatch, lambda tone: 6.9 + 0.6475 * (tone + 10.0))
+    # the mean of 0.77, 0.67, 0.60 and 0.62 is 0.665
+    whole, tones = fake_calibrations(monkeypatch, lambda tone: 6.9 + 0.665 * (tone + 10.0))
     assert whole.start_up({"corner": "ff_hot_low"})[2] == 2
-    assert tones[1] == pytest.approx(-10.0 - 0.9 / 0.6475)
+    assert tones[1] == pytest.approx(-10.0 - 0.9 / 0.665)
 
 
 def test_start_up_fails_when_the_output_does_not_land(monkeypatch):
