@@ -13,8 +13,8 @@ CALIBRATIONS = 3
 # comparator offset (Model records, Calibration over tone and offset, at 915 MHz). A corner
 # without a record takes their mean.
 RECORDED_SLOPES = {"tt": 0.77, "ss_cold": 0.67, "ss_hot": 0.60, "ff_cold": 0.62}
-# Two calibrations give a measured slope, which replaces the recorded one if it is plausible:
-# a tone that falls with the output, by less than it.
+# Two calibrations give a measured slope, which replaces the recorded one where it is plausible,
+# an output that moves the same way as the tone by 0.2 to 1.2 dB per dB.
 MEASURED_SLOPES = (0.2, 1.2)
 # timeline in ns: tone search, then calibration, tone and tone 6.02 dB lower
 SEARCH_FIRST_DBM = -18.0
