@@ -96,8 +96,12 @@ signoff: rtl venv extracted
 	for band in $(BANDS); do echo "band $$band: $$(tail -n 1 $(BUILD)/signoff_$$band.log)"; done; \
 	cat signoff/pending; exit $$status
 
+# signoff keeps a command bench's output in its run folder until the bench ends, so the demo
+# follows that log while the whole circuit runs, which takes about ten minutes
 demo: rtl venv extracted
-	signoff sim signoff/erdrive.toml whole --corner tt
+	@echo "progress in $(DEMO_RUN)/command.log"
+	rm -f $(DEMO_RUN)/command.log; signoff sim signoff/erdrive.toml whole --corner tt & run=$$!; \
+	tail -n +1 -F --pid=$$run $(DEMO_RUN)/command.log 2>/dev/null; wait $$run
 	$(VENV)/bin/python doc/plot_calibration.py $(DEMO_RUN) doc/calibration.png --corner tt --band 915 \
 		--view "driver, bias_dac and output_stack extracted, other blocks schematic" \
 		--run "make demo at commit $$(git describe --always --dirty)"
