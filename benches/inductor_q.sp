@@ -2,7 +2,6 @@ quality factor of every lumped inductor at the band's carrier
 .include $ROOT/spice/passives.spice
 
 vcarrier carrier_value 0 {carrier}
-rcarrier carrier_value 0 1k
 
 * each winding driven alone by a unit current, the other winding open
 igate 0 gate dc 0 ac 1
