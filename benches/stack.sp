@@ -19,7 +19,7 @@ rload out 0 50
 
 * drive ladder from vb2 through 25 ohm, 80 ns a step, the first 60 ns undriven
 vamp amp 0 pwl(0 0 60n 0 64n 0.02 140n 0.02 144n 0.1 220n 0.1 224n 0.2 300n 0.2 304n 0.3 380n 0.3 384n 0.4 460n 0.4 464n 0.5 540n 0.5 544n 0.6 620n 0.6 624n 0.7 700n 0.7 704n 0.8 780n 0.8 784n 0.9 860n 0.9 864n 1.0 940n 1.0 944n 1.2 1020n 1.2 1024n 1.4 1100n 1.4 1104n 1.7 1180n 1.7 1184n 2.0 1260n 2.0)
-bdrive src vb2 v = v(amp)*sin(6.283185307*915e6*time)
+bdrive src vb2 v = v(amp)*sin(6.283185307*carrier*time)
 vsmall src2 src dc 0 ac 1
 rsource src2 sec 25
 
@@ -28,14 +28,16 @@ xprobe dprobe oprobe vpa_choke output_match
 rprobe oprobe 0 50
 iprobe 0 dprobe dc 0 ac 1
 
+vcarrier carrier_value 0 {carrier}
+
 .control
 set num_threads=1
-let f0 = 915e6
+let f0 = @vcarrier[dc]
 let w0 = 2*pi*f0
 
 * small signal at the carrier
 save sec src2 dprobe
-ac lin 1 915e6 915e6
+ac lin 1 $&f0 $&f0
 let yin = (v(src2)-v(sec))/25/v(sec)
 let cin = imag(yin)/w0
 let rin = 1/real(yin)
@@ -48,7 +50,8 @@ echo "rin_ohm = $&rino"
 echo "rl_ohm = $&rlo"
 destroy all
 
-* 50 whole cycles a step after 20 ns of settling
+* Each window holds the whole periods that fit between its start and the next drive step, and
+* the bench prints no figure if one would cross that step.
 let dt = 1/(f0*40)
 let tstop = 1260n
 save out sec vpa vvpa_choke#branch
@@ -59,12 +62,18 @@ let s = sin(w0*time)
 let vo = v(out)
 let vg = v(sec)
 let ip = -vvpa_choke#branch
+let crossed = 0
 
 * idle from the undriven window
-let i0 = floor(20n/dt)
-let i1 = i0 + 40*40 - 1
+let ts = 20n
+let te = 60n
+let periods = floor((te - ts)*f0)
+let i0 = floor(ts/dt + 0.5)
+let i1 = i0 + periods*40 - 1
+if time[$&i0] + periods/f0 > te
+  let crossed = 1
+end
 let idle = mean(ip[$&i0,$&i1])*1e3
-echo "idle_ma = $&idle"
 
 let nstep = 15
 let pout = vector(nstep)
@@ -74,8 +83,16 @@ let pdc = vector(nstep)
 let k = 0
 while k < nstep
   let ts = 60n + k*80n + 20n
+  let te = 140n + k*80n
+  if k = nstep - 1
+    let te = tstop
+  end
+  let periods = floor((te - ts)*f0)
   let i0 = floor(ts/dt + 0.5)
-  let i1 = i0 + 50*40 - 1
+  let i1 = i0 + periods*40 - 1
+  if time[$&i0] + periods/f0 > te
+    let crossed = 1
+  end
   let ao = 2*mean(vo[$&i0,$&i1]*c[$&i0,$&i1])
   let bo = 2*mean(vo[$&i0,$&i1]*s[$&i0,$&i1])
   let ag = 2*mean(vg[$&i0,$&i1]*c[$&i0,$&i1])
@@ -113,14 +130,19 @@ while k < nstep
   end
   let k = k + 1
 end
-echo "ss_gain_db = $&ssg"
-echo "psat_dbm = $&psat"
-if found = 1
-  echo "comp8_db = $&comp8"
-  echo "vgate8_mv = $&v8"
-  echo "power8_mw = $&p8"
+if crossed = 1
+  echo "a measurement window crosses a drive step, so no figure is printed"
 else
-  echo "the ladder never reached +8 dBm"
+  echo "idle_ma = $&idle"
+  echo "ss_gain_db = $&ssg"
+  echo "psat_dbm = $&psat"
+  if found = 1
+    echo "comp8_db = $&comp8"
+    echo "vgate8_mv = $&v8"
+    echo "power8_mw = $&p8"
+  else
+    echo "the ladder never reached +8 dBm"
+  end
 end
 .endc
 .end
