@@ -28,9 +28,12 @@ xgate_coil_n gn vb1 coil l={gate_coil}
 vmeter_p vdd dp 0
 vmeter_n vdd dn 0
 
+vcarrier carrier_value 0 {carrier}
+
 .control
 set num_threads=1
-ac lin 1 915e6 915e6
+let f0 = @vcarrier[dc]
+ac lin 1 $&f0 $&f0
 let gm_ms = abs((i(vmeter_p) - i(vmeter_n))/(v(ap) - v(an)))*1000
 let pad = v(ap) - v(an)
 let rin = real(100*pad/(1 - pad))
