@@ -3,11 +3,17 @@
 .param band_select=1
 
 * gate coils, one a side, resonating the driver's input
-.param gate_coil=31.7n
+* Tuned a little below resonance, so the gate node's inductive part cancels the 12 ohm of the
+* 30.4 pF coupling caps and the input return loss is best balanced between ss_hot and ff_cold.
+.param gate_coil=30n
 
-* interstage transformer and its winding capacitance
-.param interstage_primary=21.1n interstage_secondary=42.3n interstage_coupling=0.75
-.param interstage_primary_cap=21.1f interstage_secondary_cap=1.9p
+* interstage transformer and its tuning capacitance
+* The stack's input loss is about 3.5 kohm at 433 MHz against 0.76 kohm at 915 MHz, so the secondary
+* has twice the loaded Q. Half the 915 MHz secondary reactance and a 6.5 nH primary bring the
+* transimpedance to the stack's bottom gate back to that of the 915 MHz set.
+.param interstage_primary=6.5n interstage_secondary=21n interstage_coupling=0.75
+.param interstage_primary_cap=10f interstage_secondary_cap=5.67p
 
-* output match: rf choke, shunt C, series L and block C
-.param match_choke=46.5n match_shunt=5.6p match_series=26.4n match_block=42.3p
+* output match: rf choke, shunt C, series L and block C, at the 915 MHz reactances
+* the shunt C also makes up the susceptance that the stack's 0.29 pF loses at 433 MHz
+.param match_choke=46.5n match_shunt=5.92p match_series=26.4n match_block=42.3p
