@@ -8,11 +8,13 @@
 .param gate_coil=30n
 
 * interstage transformer and its tuning capacitance
-* The stack's input loss is about 3.5 kohm at 433 MHz against 0.76 kohm at 915 MHz, so the secondary
-* has twice the loaded Q. Half the 915 MHz secondary reactance and a 6.5 nH primary bring the
-* transimpedance to the stack's bottom gate back to that of the 915 MHz set.
-.param interstage_primary=6.5n interstage_secondary=21n interstage_coupling=0.75
-.param interstage_primary_cap=10f interstage_secondary_cap=5.67p
+* The stack's input loss is about 3.5 kohm at 433 MHz against 0.76 kohm at 915 MHz. A secondary
+* of five times the 915 MHz inductance lets that loss hold the loaded Q near 9 (13 at half the
+* 915 MHz reactance, which rings for 10 ns), and the small primary sets the 915 MHz transimpedance.
+* As at 915 MHz the tank peaks a little below the carrier with the die's capacitance about half of
+* it, so the corners move the transimpedance of both bands alike.
+.param interstage_primary=4.4n interstage_secondary=100n interstage_coupling=0.75
+.param interstage_primary_cap=10f interstage_secondary_cap=0.7p
 
 * output match: rf choke, shunt C, series L and block C, at the 915 MHz reactances
 * the shunt C also makes up the susceptance that the stack's 0.29 pF loses at 433 MHz
