@@ -475,6 +475,79 @@ Tone setting of the model at ss_hot
    down. The model bench allows six calibrations, and takes four there. The transistor benches
    keep their three for their run time.
 
+433 MHz band
+------------
+
+The entries below were met while adding the 433 MHz band. Their figures are from ``signoff sim``
+runs of the named bench with ``-D band=433`` (or the 915 MHz band where the entry says so), with
+the drawn core extracted.
+
+Windows sized in periods inside timelines in ns
+   The detector benches counted their windows in carrier periods inside timelines fixed in ns.
+   At 433 MHz the detector_slope settling scan of 44 periods (101.6 ns) crossed the hold
+   connections at 150 and 250 ns, its ripple window of 18 periods was half outside the 22 ns of
+   tracking, the detector bench's level window opened before time zero, and the stack bench's 50
+   periods (115.5 ns) ran past its 80 ns drive steps. Every window is now floor(segment x
+   carrier) whole periods inside its segment, and a bench prints no figure, or fails, when a
+   window has no whole period or an event falls inside it. A run with a 300 MHz carrier left the
+   detector bench's 3 ns windows with no whole period, and every row came out unmeasured.
+
+Floating plates of the detector's band section
+   The first band section left its capacitor plates floating behind off switches at 915 MHz. A
+   level step pulled each plate below vss, and it leaked back through the switch for tens of ns,
+   so detector_settling at 915 MHz read "not settled" at tt, ss_cold and ss_hot. With band low
+   each plate is now tied to its top node by a small switch.
+
+Carrier ripple of the detector at 433 MHz
+   Without a band section the carrier ripple on the holds grows from 0.229 to 4.40 mV at ff_cold,
+   and the hold pedestal difference reaches -7.49 mV. The section switches 5 pF onto the
+   follower output and 1.5 pF onto v_det with band high, which takes the ripple to 1.70 mV and
+   the pedestal difference to -0.98 mV at ff_cold, a reduction of 2.6 times where the plan asked
+   for about 8. Three attempts did not reach 0.5 mV with settling within 40 ns and acquisition
+   within 20 ns at ss_hot. Plates of 7 and 2.5 pF gave 1.13 mV at ff_cold but 41.6 ns of
+   settling and 20.8 ns of acquisition at ss_hot, and 10 and 3.5 pF with twice the follower
+   current gave 0.83 mV with v_det 45 to 50 mV lower. An 80 kohm RC ahead of the follower with
+   those plates gave 0.37 mV at ff_cold and over 41 ns of settling at ss_hot. The settling at
+   ss_hot is already 39.3 ns without a section, because at 433 MHz more carrier reaches the bias
+   diode through the 10 kohm gate resistor, and its rectified shift reaches the gate only through
+   the gate network's time constant. Caps of 35 fF to 1 pF on the bias node, an RC in the gate
+   bias feed, a smaller gate resistor and a stiffer cascode bias each mended one step direction
+   and broke the other, or cut the slope (39.9 mV/dB at ss_hot with a 5 kohm resistor). The
+   follower plate is set by the settling and acquisition at ss_hot, where the follower's output
+   resistance is highest and each hold's kick takes longest to recover. The ripple rows at
+   ff_cold, hold acquisition at tt and ss_cold, and the pedestal difference at ff_cold stay
+   pending at 433 MHz. At the corner's 101 mV/dB slope, 1.7 mV of ripple is about 0.017 dB of
+   gain.
+
+Ring-down of the output network after the ladder's large drive
+   With the first-cut 433 MHz passives the gain bench at tt missed gain_ladder_settled by 0.073
+   dB, because after the ladder's 28 dB drop to the repeated small signal the output network
+   rang down for about 80 ns, against about 30 ns at 915 MHz, and the window opened after
+   40 ns. The repeated small-signal point now lasts two ladder steps, which gave 0.0000 dB in
+   both bands.
+
+Tone correction by the bare miss
+   The calibrated output follows only about half of a change of the tone, because the code
+   moves against the tone. Correcting by the bare miss took three calibrations at ss_hot
+   (+6.68, +6.23 and +6.19 dBm at codes 19, 20 and 21). The correction now divides the miss by
+   the slope of the calibrated output against the tone. A first set of slopes, fitted to the
+   model's records over 2 dB either side of the tone (0.82, 0.62, 0.59 and 0.56 at tt, ss_cold,
+   ss_hot and ff_cold), still took three calibrations at ss_cold in both bands (6.350, 5.797
+   and 6.001 dBm at 915 MHz), because the code held and the step overshot. Slopes fitted over
+   3 dB either side (0.77, 0.67, 0.60 and 0.62) land every corner of both bands within two. One
+   code step moves the calibrated output by 0.2 to 0.3 dB, close to the 0.2 dB tolerance, so
+   two calibrations are what the runs show and not a bound.
+
+Bench output held back until the end
+   ``make demo`` printed nothing for the whole-circuit run. signoff keeps a command bench's
+   output in command.log in its run folder, and Python buffered its writes to that file until
+   it exited. The benches now write each progress line at once, and ``make demo`` follows the
+   log while the bench runs.
+
+Vb1 loop bench with the 915 MHz passives written in
+   benches/vb1_loop.sp carried the 915 MHz gate coil and transformer values, so it would have
+   judged the 915 MHz network in both bands. It now takes the band file's values.
+
 Crossed corners
 ---------------
 
