@@ -9,12 +9,15 @@
 
 * interstage transformer and its tuning capacitance
 * The stack's input loss is about 3.5 kohm at 433 MHz against 0.76 kohm at 915 MHz. A secondary
-* of five times the 915 MHz inductance lets that loss hold the loaded Q near 9 (13 at half the
+* of five times the 915 MHz inductance lets that loss hold the loaded Q near 7 (13 at half the
 * 915 MHz reactance, which rings for 10 ns), and the small primary sets the 915 MHz transimpedance.
 * As at 915 MHz the tank peaks a little below the carrier with the die's capacitance about half of
 * it, so the corners move the transimpedance of both bands alike.
-.param interstage_primary=4.4n interstage_secondary=100n interstage_coupling=0.75
-.param interstage_primary_cap=10f interstage_secondary_cap=0.7p
+* The driver's drains show negative conductance above 1.3 GHz. The 1 pF across the primary puts
+* the resonance of its leakage inductance at 3.5 GHz, where the stack's gate resistor damps it,
+* since a small primary alone left it near 7 GHz and undamped.
+.param interstage_primary=3.9n interstage_secondary=100n interstage_coupling=0.75
+.param interstage_primary_cap=1p interstage_secondary_cap=0.66p
 
 * output match: rf choke, shunt C, series L and block C, at the 915 MHz reactances
 * the shunt C also makes up the susceptance that the stack's 0.29 pF loses at 433 MHz
