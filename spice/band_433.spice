@@ -8,16 +8,15 @@
 .param gate_coil=30n
 
 * interstage transformer and its tuning capacitance
-* The stack's input loss is about 3.5 kohm at 433 MHz against 0.76 kohm at 915 MHz. A secondary
-* of five times the 915 MHz inductance lets that loss hold the loaded Q near 7 (13 at half the
-* 915 MHz reactance, which rings for 10 ns), and the small primary sets the 915 MHz transimpedance.
-* As at 915 MHz the tank peaks a little below the carrier with the die's capacitance about half of
-* it, so the corners move the transimpedance of both bands alike.
+* The secondary keeps the 915 MHz reactance, since a larger one raises the impedance behind the
+* stack's gate until the stack's output reflects gain near 400 MHz (K below zero at 100 nH). The
+* stack's input loss is about 3.5 kohm at 433 MHz against 0.76 kohm at 915 MHz, so the loaded Q is
+* about 12 against 6.4, and the small primary brings the transimpedance to the stack's bottom gate
+* back to its 915 MHz value.
 * The driver's drains show negative conductance above 1.3 GHz. The 1 pF across the primary puts
-* the resonance of its leakage inductance at 3.5 GHz, where the stack's gate resistor damps it,
-* since a small primary alone left it near 7 GHz and undamped.
-.param interstage_primary=3.9n interstage_secondary=100n interstage_coupling=0.75
-.param interstage_primary_cap=1p interstage_secondary_cap=0.66p
+* the resonance of its leakage inductance at 3.4 GHz, where the stack's gate resistor damps it.
+.param interstage_primary=4.2n interstage_secondary=42n interstage_coupling=0.75
+.param interstage_primary_cap=1p interstage_secondary_cap=2.45p
 
 * output match: rf choke, shunt C, series L and block C, at the 915 MHz reactances
 * the shunt C also makes up the susceptance that the stack's 0.29 pF loses at 433 MHz
