@@ -3,8 +3,9 @@
 .param band_select=1
 
 * gate coils, one a side, resonating the driver's input
-* Tuned a little below resonance, so the gate node's inductive part cancels the 12 ohm of the
-* 30.4 pF coupling caps and the input return loss is best balanced between ss_hot and ff_cold.
+* Smaller than the coils that would resonate the input, so the gate node keeps an inductive part
+* that cancels the 12 ohm of the 30.4 pF coupling caps. 30 nH balances the input return loss
+* between ss_hot and ff_cold.
 .param gate_coil=30n
 
 * interstage transformer and its tuning capacitance
