@@ -2,7 +2,7 @@
 .param carrier=433e6
 .param band_select=1
 
-* gate coils, one a side, resonating the driver's input
+* gate coils, one a side, at the driver's input
 * Smaller than the coils that would resonate the input, so the gate node keeps an inductive part
 * that cancels the 12 ohm of the 30.4 pF coupling caps. 30 nH balances the input return loss
 * between ss_hot and ff_cold.
