@@ -1,8 +1,9 @@
 erdrive datasheet
 =================
 
-erdrive is a self-calibrating 915 MHz transmit driver for an industrial wireless sensor chip on
-SKY130. It delivers +8 dBm into 50 ohm within 1 dB of its small-signal gain from -40 to 125 C.
+erdrive is a self-calibrating transmit driver for an industrial wireless sensor chip on SKY130,
+for the 915 MHz band and, on the same die with its own lumped passives, the 433 MHz band. It
+delivers +8 dBm into 50 ohm within 1 dB of its small-signal gain from -40 to 125 C.
 A near-threshold class-AB driver expands its gain as the drive grows, and that expansion cancels
 the compression of a two-high class-AB stack of g5v0d10v5 devices. The driver's gate bias comes
 from a 5-bit current DAC. At every start-up the calibration logic searches the DAC code so that
@@ -14,6 +15,9 @@ The IP is delivered as hand-written SPICE subcircuits for ngspice (spice/), the 
 logic in SystemVerilog (rtl/cal_fsm.sv) with its OpenROAD flow on sky130hd (flow/), Magic
 scripts of the drawn core (layout/), and a timed real-number model of the transmit path and the
 calibration loop (model/erdrive_model.sv).
+
+The figures in this datasheet are those of the 915 MHz band. The results of the 433 MHz band at
+every corner, and the passives of each band, are in the README (Bands, Results).
 
 Block diagram
 -------------
@@ -33,7 +37,8 @@ Block diagram
 The driver, bias_dac and output_stack form the drawn core. The attenuators, the envelope
 detector, the sample-and-hold and the comparator are delivered as schematics. The driver's gate
 coils, the interstage transformer, the stack's RF choke and the output match are lumped models
-with a Q of 15 (spice/passives.spice) and belong to the package and board.
+with a Q of 15 at the band's carrier (spice/passives.spice). They belong to the package and board,
+and each band has its own set (spice/band_915.spice, spice/band_433.spice).
 
 Pins
 ----
@@ -76,6 +81,11 @@ Pins
    * - code_at_limit
      - output
      - High with done when the search ended at code 0 or 31 (see Calibration status).
+   * - band
+     - input
+     - Static band select at vdd levels, low for the 915 MHz band and high for the 433 MHz band.
+       High switches the detector's 433 MHz section in. It must match the fitted passives and
+       is not changed while a calibration runs.
 
 The pins between cal_fsm and the analog blocks (code[4:0], att_in, att_tap, sample_a,
 sample_b, latch, det_en and cmp) are internal to the IP. Every analog control runs at vdd, so
@@ -107,9 +117,14 @@ Operating conditions
      - 27
      - 125
      - C
-   * - Carrier frequency
+   * - Carrier frequency, band low
      -
      - 915
+     -
+     - MHz
+   * - Carrier frequency, band high
+     -
+     - 433
      -
      - MHz
    * - clk frequency
@@ -140,10 +155,16 @@ Normal operation
 
 The calibration runs at every start-up, from the release of rst_n, with the calibration tone
 applied at rf_inp and rf_inn. The tone is the carrier at the level that gives +6 dBm at rf_out.
-A system sets it as the benches do. It measures the output with rst_n held low (code 16, both
-attenuators at 0 dB), sets the tone from that, releases rst_n, and while the output at the tone
-misses +6 dBm by more than 0.2 dB after done it corrects the tone by the miss and calibrates
-again. The transistor benches take one to three calibrations at the four corners.
+A system sets it as the benches do. It measures the output at two drive levels with rst_n held
+low (code 16, both attenuators at 0 dB) and sets the tone from the slope between them. It then
+releases rst_n, and after done it reads the output at the tone. While that output misses +6 dBm
+by more than 0.2 dB it moves the tone by the miss divided by the slope of the calibrated output
+against the tone, and calibrates again, three calibrations at most. The calibrated output moves
+less than the tone, because the chosen code rises as the tone falls, so the first correction
+takes the slope that the model's records give at the corner (0.60 to 0.77 dB per dB), and later
+ones take the slope that the last two calibrations measured when it lies between 0.2 and
+1.2 dB per dB. The whole and gain benches print each calibration's tone, code and output and
+the number of calibrations, which is one or two at the four corners in both bands.
 
 The search runs from the most significant bit down. Each trial code takes three clock cycles:
 

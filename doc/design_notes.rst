@@ -169,7 +169,8 @@ Detector settling and bias drift
 Comparator kickback into an open hold
    The logic raises latch on the clock edge at which sample_b opens. With three delay cells the
    StrongARM fired 1.0 ns after sample_b opened at typical. Ten sky130_fd_sc_hd__dlygate4sd3_1
-   cells in the comparator's latch input give at least 2.36 ns at ff_cold.
+   cells in the comparator's latch input gave at least 2.36 ns at ff_cold. An RC and two
+   inverters later took their place (Comparator delay chain dominating simulation time).
 
 Comparator too slow at ss_cold
    At ss_cold the comparator had not decided 200 ns after evaluation began, so the logic would
@@ -466,7 +467,7 @@ Comparator reading the holds before the pedestal
    and tt at -30 dB with no offset). The model's comparator took the holds on the latch edge,
    which is the step in which sample_b falls, one step before hold_b's pedestal lands, so every
    timed decision lacked that pedestal (76.5 uV at tt). The model now reads the holds at the
-   end of its decision time, as the StrongARM evaluates them behind its delay chain, and the
+   end of its decision time, as the StrongARM evaluates them behind its RC latch delay, and the
    logic bench has no failure.
 
 Tone setting of the model at ss_hot

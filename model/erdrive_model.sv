@@ -387,7 +387,7 @@ module erdrive_model #(
 
   // comparator, its output held in the SR latch until the next decision
   // The holds are read at the end of the decision time, as the StrongARM evaluates them behind
-  // its delay chain. sample_b opens on the latch edge, so they carry both pedestals by then.
+  // its RC latch delay. sample_b opens on the latch edge, so they carry both pedestals by then.
   always @(posedge latch) begin
     #(comparator_delay_ns);
     cmp = comparator_sense * (hold[0] - hold[1] + comparator_offset) > 0.0;

@@ -15,7 +15,7 @@ iref --[bias_dac: steered 5-bit DAC into a cascoded replica of 1.5 driver halves
               ^ code[4:0]         vcas, ib_stack (from vpa), ib_det                envelope_det
               |                                                                           |
 cal_fsm (SystemVerilog) <-- cmp <-- comparator (StrongARM) <-- hold_a, hold_b <-- sample_hold
-   clk, rst_n                latch (through ten kit delay cells)        sample_a, sample_b
+   clk, rst_n                latch (through an RC and two inverters)    sample_a, sample_b
 ```
 
 | block | file | role | view in the sign-off |
@@ -27,7 +27,7 @@ cal_fsm (SystemVerilog) <-- cmp <-- comparator (StrongARM) <-- hold_a, hold_b <-
 | tap_atten | spice/tap_atten.spice | series res_high_po coupling and a compensated 1.4 kohm pi of 0 or 6.02 dB | schematic |
 | envelope_det | spice/envelope_det.spice | weak-inversion nfet detector with a cascode, a second pole whose first-pole cap is bootstrapped, a low-threshold follower and an output pole | schematic |
 | sample_hold | spice/sample_hold.spice | two matched transmission-gate channels with half-size dummies and MIM hold caps | schematic |
-| comparator | spice/comparator.spice | pfet-input StrongARM with an SR latch, its latch input delayed by ten kit delay cells and its tail grounded in reset | schematic |
+| comparator | spice/comparator.spice | pfet-input StrongARM with an SR latch, its latch input delayed by a 30 kohm and 200 fF RC behind two kit inverters, and its tail grounded in reset | schematic |
 | erdrive | spice/erdrive.spice | the top level, with the lumped coils, transformer and match of spice/passives.spice (Q = 15) | |
 | cal_fsm | rtl/cal_fsm.sv | the calibration search, with code_at_limit raised when it ends at code 0 or 31, and rtl/cal_fsm_cosim.sv as its ngspice co-simulation wrapper | RTL in Icarus, routed on sky130hd |
 | model | model/erdrive_model.sv | timed real-number model of gain against drive and code with AM-PM, the attenuators, detector, holds and comparator, with its parameters of the four corners in model/parameters/ | model |
