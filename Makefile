@@ -82,17 +82,18 @@ test: rtl venv extracted pytest signoff
 pytest: venv
 	$(VENV)/bin/python -m pytest -q tests
 
-# Every configuration runs whole, the drawn blocks first and then both bands of erdrive side by
-# side on half the cores each. Each band's lines are printed as they come, marked with the band,
-# and its whole log is kept in build/. The pending list follows the verdicts.
-BAND_CORES := $(shell echo $$(( $$(nproc) / 2 > 1 ? $$(nproc) / 2 : 1 )))
+# Every configuration runs whole, the drawn blocks first and then signoff/erdrive.toml once for
+# each band on all cores. The bands run one after the other rather than side by side on half the
+# cores each, because the 433 MHz run ends well before the 915 MHz one and its cores would then sit
+# idle. Each band's whole log is kept in build/, and the pending list follows the verdicts.
+CORES := $(shell nproc)
 
 signoff: rtl venv extracted
 	for configuration in $(BLOCK_CONFIGURATIONS); do signoff run $$configuration || exit 1; done
-	pids=""; for band in $(BANDS); do \
-		( set -o pipefail; signoff run signoff/erdrive.toml -D band=$$band -j $(BAND_CORES) 2>&1 \
-			| tee $(BUILD)/signoff_$$band.log | sed -u "s/^/[$$band] /" ) & pids="$$pids $$!"; \
-	done; status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	status=0; for band in $(BANDS); do \
+		( set -o pipefail; signoff run signoff/erdrive.toml -D band=$$band -j $(CORES) 2>&1 \
+			| tee $(BUILD)/signoff_$$band.log | sed -u "s/^/[$$band] /" ) || status=1; \
+	done; \
 	for band in $(BANDS); do echo "band $$band: $$(tail -n 1 $(BUILD)/signoff_$$band.log)"; done; \
 	cat signoff/pending; exit $$status
 

@@ -155,7 +155,7 @@ Normal operation
 
 The calibration runs at every start-up, from the release of rst_n, with the calibration tone
 applied at rf_inp and rf_inn. The tone is the carrier at the level that gives +6 dBm at rf_out.
-A system sets it as the benches do. It measures the output at two drive levels with rst_n held
+A system sets it as the transistor benches do. It measures the output at two drive levels with rst_n held
 low (code 16, both attenuators at 0 dB) and sets the tone from the slope between them. It then
 releases rst_n, and after done it reads the output at the tone. While that output misses +6 dBm
 by more than 0.2 dB it moves the tone by the miss divided by the slope of the calibrated output
@@ -199,9 +199,9 @@ The search runs from the most significant bit down. Each trial code takes three 
      - holds
      - holds
      - high
-     - The comparator decides. At the falling edge in the middle of the cycle the trial bit is
-       cleared if hold_b lies below hold_a (gain compresses at the tone), and the next trial
-       bit is set.
+     - The comparator decides. The detector's reading falls as its input grows. At the falling
+       edge in the middle of the cycle the trial bit is cleared if hold_b lies above hold_a
+       (gain compresses at the tone), and the next trial bit is set.
 
 The sequence is two cycles of reset synchroniser, two cycles for the bias to settle, five
 trials of three cycles, and one cycle that applies the chosen code with both attenuators at
@@ -218,8 +218,11 @@ comparator offset of up to 4 mV no calibration of the model ends there, and the 
 calibrate to codes 16 to 21 at the four corners (calibrated_code in the results). With
 code_at_limit high the part is not calibrated. The usual
 causes are a missing tone or a tone far from its level, and the system should correct the tone
-and calibrate again. Without a tone the chosen code is arbitrary, and code_at_limit is high only
-when the comparator's offset decides every trial the same way.
+and calibrate again. Without a tone both holds take the detector's rest level, so the
+comparator's offset and the holds' pedestal difference decide every trial the same way. The
+search then ends at code 0 or 31 with code_at_limit high, which the logic bench checks at every
+corner on the model. On the transistors at tt (``make no-tone``) the search ends at code 0
+with code_at_limit high and done at 975.4 ns in both bands.
 
 The model's calibration over tones from 3 dB below to 3 dB above the nominal level and
 comparator offsets of -4 to +4 mV is in `Calibration over tone and offset`_.
@@ -467,8 +470,9 @@ match against the primary current, the tap attenuator, the detector's law and ti
 the holds with their pedestals and droop, and the comparator with its offset, sense and
 decision time. It reads every parameter from one file, named by the plusarg
 ``+parameters=PATH``, and ``+comparator_offset=V`` sets the comparator's input-referred offset.
-model/parameters/ holds the parameters of the four corners, written by ``make model-parameters``
-from block simulations of the extracted core.
+model/parameters/ holds the parameters of the four corners in the 915 MHz band, written by
+``make model-parameters`` from block simulations of the extracted core. The model bench of each
+band's sign-off run fits its own parameters at that band's carrier.
 
 .. list-table::
    :header-rows: 1
@@ -491,8 +495,10 @@ from block simulations of the extracted core.
 
 The model advances its bias, detector and holds every STEP_NS (a parameter, 0.25 ns by default)
 and also offers steady-state functions (steady_output_dbm, steady_phase_deg,
-steady_supply_mw, steady_decision) for analyses. benches/model_tb.sv runs it with cal_fsm and
-is the model bench's own use of it.
+steady_supply_mw, steady_decision) for analyses. model/calibration_harness.sv joins cal_fsm to
+the model pin for pin. The model bench (benches/model_tb.sv), the logic's bench, its reset test
+and the model's records all use that harness, and the reset test leaves the model out and drives
+cmp itself.
 
 Limitations
 -----------

@@ -60,10 +60,11 @@ Gain curve bending between small signal and the tone
    bench read 0.870 dB at +6 dBm, 1.063 dB at +8 dBm and 0.406 dB of excess over a neighbouring
    code. A stack of 27 + 27 fingers at about 11 mA moved the chosen code to 31, the top of the
    range, with 0.411 dB and 0.520 dB and 43.3 mW. Three replica fingers (9 mA of idle current,
-   compression at +8 dBm of 0.80 dB in the stack bench) keep the stack's compression late and
-   small, so the calibration settles at code 18, where the driver is closer to moderate
-   inversion and expands late. The gain bench then reads 17.5 dB small-signal, 0.137 dB at
-   +6 dBm, 0.058 dB at +8 dBm, 0.053 dB of excess and 37.1 mW at the typical corner.
+   compression at +8 dBm of 0.80 dB in the stack bench) kept the stack's compression late and
+   small, so the calibration settled at code 18, where the driver is closer to moderate
+   inversion and expands late. The gain bench then read 17.5 dB small-signal, 0.137 dB at
+   +6 dBm, 0.058 dB at +8 dBm, 0.053 dB of excess and 37.1 mW at the typical corner. The stack
+   now has six replica fingers fed 200 uA.
 
 Stack gate resistors
    A 1.2 kohm top-gate resistor cut the top gate off from its hold capacitor, so the top gate
@@ -74,8 +75,9 @@ Input attenuator step across corners
    The first attenuator read 6.04 to 6.11 dB across corners because its switches leaked signal
    through their gate feeds and their resistance moved the pad's ratio. The pad's output switch
    now sits where it sees 50 ohm on each side, the series-arm switch is a quarter of the shunt
-   switch's resistance, the gate feeds are 20 kohm, and the shunt units sit 0.5% above the
-   series units. The step then reads 6.013 to 6.029 dB on the driver's real input.
+   switch's resistance, the gate feeds are 20 kohm, and the shunt units sat 0.5% above the
+   series units. The step then read 6.013 to 6.029 dB on the driver's real input. The retune for
+   the wider driver later set the shunt units 0.9% above the series units.
 
 Slow corners out of code range
    The first cut's search ended at code 31, the top of the range, at ss_cold and ss_hot, and at
@@ -161,8 +163,9 @@ Detector slope
 
 Detector settling and bias drift
    The second pole's 30 kohm resistor was smaller than the 112 kohm load, so the second pole
-   loaded the first and the step response had a 15 ns time constant. The load is now 50 kohm and
-   the second resistor 100 kohm. The follower's current-mirror sink let the output swing kick the
+   loaded the first and the step response had a 15 ns time constant. The load became 50 kohm and
+   the second resistor 100 kohm. Later retunes of the slope and the bootstrapped pole set them
+   at 61 kohm and 41 kohm. The follower's current-mirror sink let the output swing kick the
    bias (9 mV of slow drift), so the sink is a 6 kohm resistor with an enable switch. The drain
    swing kicked the detector gate through its overlap capacitance, which a cascode removed.
 
@@ -254,7 +257,8 @@ Detector bench source
 Detector bench time and accuracy
    The first cut's detector bench took 78 s a sample. The gain error measured at rf_out depends
    on the time step: against 20 ps and a relative tolerance of 1e-4, 40 ps moved the flip by
-   0.003 dB, 60 ps by 0.016 dB and 80 ps by 0.06 dB, so the trials keep 40 ps. The CPU went instead
+   0.003 dB, 60 ps by 0.016 dB and 80 ps by 0.06 dB, so the trials keep 40 ps, which is now
+   written as 0.0366 of the carrier period. The CPU went instead
    into shorter trials (125 ns, with cycles A, B and C from the operating point), a level transient
    of 39 ns, the RC latch delay, and a search that places each trial from the held difference.
    A fixed-stride search needed six trials for 7 of 30 seeds at tt and ran out of trials on one
@@ -325,7 +329,8 @@ Tone correction landing at another level
 
 Stack bench bias after the interface change
    After the stack replica went to 100 uA, the stack bench still fed 10 uA and read 0.75 mA of
-   idle current. The bench source is now 100 uA.
+   idle current. The bench source became 100 uA. The stack bench now takes its bias from the
+   bias DAC's ib_stack, 200 uA into six replica fingers.
 
 Calibration plot path
    ``make demo`` passed the data file where the plot script expects the run folder, so the plot
@@ -537,7 +542,9 @@ Tone correction by the bare miss
    and 6.001 dBm at 915 MHz), because the code held and the step overshot. Slopes fitted over
    3 dB either side (0.77, 0.67, 0.60 and 0.62) land every corner of both bands within two. One
    code step moves the calibrated output by 0.2 to 0.3 dB, close to the 0.2 dB tolerance, so
-   two calibrations are what the runs show and not a bound.
+   two calibrations are what the runs show and not a bound. From the third calibration on, the
+   correction takes the slope that the last two calibrations measured where it lies between 0.2
+   and 1.2 dB per dB, and the benches stop at three calibrations.
 
 Bench output held back until the end
    ``make demo`` printed nothing for the whole-circuit run. signoff keeps a command bench's
@@ -909,16 +916,17 @@ Driver: vb1 settling on the extracted core
 Compression sweep
 -----------------
 
-``make sweep`` runs the bench sweep of signoff/erdrive.toml at each corner through one
-``signoff sim``, so the device models, supplies and temperature are those of the sign-off
+``make sweep`` runs the bench sweep of signoff/erdrive.toml in the 915 MHz band at each corner
+through one ``signoff sim``, so the device models, supplies and temperature are those of the sign-off
 corners. No row reads the bench, so ``signoff run`` leaves it out. For each code from 0 to 31
-the bench forces the code through kit buffers and makes three runs. An AC analysis at 915 MHz
+the bench forces the code through kit buffers and makes three runs. An AC analysis at the band's carrier
 estimates the small-signal gain. A bias-only transient gives the time at which vb1 and vb2
-have settled to 0.1 mV. A transient ladder of ten drive points, 100 ns each and measured over
-the last 60 ns of each, then starts late enough for its first window to follow the settled
+have settled to 0.1 mV. A transient ladder of ten drive points, measured over the last 60 ns of
+each, then starts late enough for its first window to follow the settled
 bias. The drive points are placed to give -18, -6, -3, 0, 3, 5, 7, 9 and 11 dBm of output at
-the estimated gain, so the ladder reaches +8 dBm at codes of low gain too, and the -18 dBm
-point is repeated at the end. The figures are written to doc/sweep.csv, one row for each
+the estimated gain, so the ladder reaches +8 dBm at codes of low gain too. Each of these lasts
+100 ns, and the -18 dBm point is repeated at the end for 200 ns, past the output network's
+ring-down. The figures are written to doc/sweep.csv, one row for each
 corner and code, and plotted in doc/sweep.png.
 
 .. list-table::

@@ -1,6 +1,6 @@
 # erdrive
 
-erdrive is a self-calibrating 915 MHz transmit driver for an industrial wireless sensor chip, built at transistor level on SKY130. A near-threshold class-AB driver expands its gain as the drive grows, and that expansion cancels the compression of a two-high class-AB stack of g5v0d10v5 devices. The driver's gate bias comes from a 5-bit current DAC, and a successive-approximation search sets it at every start-up so that the gain at the calibration tone equals the gain 6.02 dB below it. The search compares two held detector readings that are equal when the gain is flat, so the detector's law drops out.
+erdrive is a self-calibrating transmit driver for an industrial wireless sensor chip, built at transistor level on SKY130 for the 915 MHz band and, on the same die with its own lumped passives, the 433 MHz band. A near-threshold class-AB driver expands its gain as the drive grows, and that expansion cancels the compression of a two-high class-AB stack of g5v0d10v5 devices. The driver's gate bias comes from a 5-bit current DAC, and a successive-approximation search sets it at every start-up so that the gain at the calibration tone equals the gain 6.02 dB below it. The search compares two held detector readings that are equal when the gain is flat, so the detector's law drops out.
 
 The core (driver, bias_dac and output_stack) is drawn, and every row of the specification is simulated with those three blocks extracted from their layouts. The attenuators, detector, holds and comparator are simulated from their schematics. A timed real-number model of the transmit path and the calibration loop (model/erdrive_model.sv) is fitted at each corner from block simulations of the extracted core and held to the transistors. The calibration logic has a self-checking bench around the model, a reset test and the stock OpenROAD flow. The datasheet, doc/datasheet.rst, is the integrator's reference. The figures that are not met, the input return loss at ss_hot and at ff_cold in the 6.02 dB state, are listed in `signoff/pending` with the three attempts behind them.
 
@@ -9,10 +9,10 @@ The core (driver, bias_dac and output_stack) is drawn, and every row of the spec
 ```
             input_atten        driver                 interstage      output_stack     output_match
 rf_inp/n --[0/6.02 dB pi]--||--[CS pair + cascode]--[transformer]--[M1 + M2 stack]--[L, C]--+-- rf_out (50 ohm)
-              att_in     30.4 pF  | vb1  (15 nH coil and 50 ohm to vb1)       vpa   |
+              att_in     30.4 pF  | vb1  (gate coil and 50 ohm to vb1)        vpa   |
                                   |                                                  tap_atten [0/6.02 dB]
 iref --[bias_dac: steered 5-bit DAC into a cascoded replica of 1.5 driver halves]         | att_tap
-              ^ code[4:0]         vcas, ib_stack (from vpa), ib_det                envelope_det
+              ^ code[4:0]         vcas, ib_stack (from vpa), ib_det                envelope_det <-- band
               |                                                                           |
 cal_fsm (SystemVerilog) <-- cmp <-- comparator (StrongARM) <-- hold_a, hold_b <-- sample_hold
    clk, rst_n                latch (through an RC and two inverters)    sample_a, sample_b
@@ -25,12 +25,40 @@ cal_fsm (SystemVerilog) <-- cmp <-- comparator (StrongARM) <-- hold_a, hold_b <-
 | bias_dac | spice/bias_dac.spice | 15 always-on units and five binary weights of about 47 uA, each weight steered to vb1 or vss, into a cascoded replica of one and a half driver halves whose gate is vb1; the cascode bias vcas, the stack bias from vpa and the detector bias | extracted |
 | output_stack | spice/output_stack.spice | two 360 um nfet_g5v0d10v5 in series with gate resistors, top gate on a res_high_po divider with a 0.42 pF MIM hold cap, replica bias for the bottom gate | extracted |
 | tap_atten | spice/tap_atten.spice | series res_high_po coupling and a compensated 1.4 kohm pi of 0 or 6.02 dB | schematic |
-| envelope_det | spice/envelope_det.spice | weak-inversion nfet detector with a cascode, a second pole whose first-pole cap is bootstrapped, a low-threshold follower and an output pole | schematic |
+| envelope_det | spice/envelope_det.spice | weak-inversion nfet detector with a cascode, a second pole whose first-pole cap is bootstrapped, a low-threshold follower and an output pole, and a 433 MHz section that the band pin switches in (5 pF on the follower output, 1.5 pF on the output pole) | schematic |
 | sample_hold | spice/sample_hold.spice | two matched transmission-gate channels with half-size dummies and MIM hold caps | schematic |
 | comparator | spice/comparator.spice | pfet-input StrongARM with an SR latch, its latch input delayed by a 30 kohm and 200 fF RC behind two kit inverters, and its tail grounded in reset | schematic |
-| erdrive | spice/erdrive.spice | the top level, with the lumped coils, transformer and match of spice/passives.spice (Q = 15) | |
+| erdrive | spice/erdrive.spice | the top level with its static band input, and the lumped coils, transformer and match of spice/passives.spice (Q = 15 at the carrier), valued by spice/band_915.spice or spice/band_433.spice | |
 | cal_fsm | rtl/cal_fsm.sv | the calibration search, with code_at_limit raised when it ends at code 0 or 31, and rtl/cal_fsm_cosim.sv as its ngspice co-simulation wrapper | RTL in Icarus, routed on sky130hd |
-| model | model/erdrive_model.sv | timed real-number model of gain against drive and code with AM-PM, the attenuators, detector, holds and comparator, with its parameters of the four corners in model/parameters/ | model |
+| model | model/erdrive_model.sv | timed real-number model of gain against drive and code with AM-PM, the attenuators, detector, holds and comparator, with its parameters of the four corners in the 915 MHz band in model/parameters/, and model/calibration_harness.sv, which joins it to cal_fsm | model |
+
+## Bands
+
+One die serves both bands. The static input band selects the detector's 433 MHz section, and the lumped passives outside the die are fitted for the band in use. The transistors, their layout and the calibration logic are the same in both bands.
+
+| band | band input | carrier | passives | detector section |
+|---|---|---|---|---|
+| 915 MHz | low | 915 MHz | spice/band_915.spice | off, its plates tied to their nodes |
+| 433 MHz | high | 433 MHz | spice/band_433.spice | 5 pF on the follower output and 1.5 pF on the output pole |
+
+The band file sets the carrier, the level of the band input and the value of every passive part. Each inductor is a series loss element with Q = 15 at its band's carrier (spice/passives.spice), and the capacitors are ideal. The 433 MHz passives are designed to the gain of the 915 MHz set rather than to its reactances: the transimpedance from the driver's differential current to the stack's bottom gate stays within 1 dB of its 915 MHz value at every corner (row interstage_band_match).
+
+| part | 915 MHz | 433 MHz | series loss at the carrier, 915 / 433 MHz |
+|---|---|---|---|
+| gate coil, one a side, from each driver gate to vb1 | 15 nH | 30 nH | 5.75 / 5.44 ohm |
+| interstage primary, whole, centre-tapped to vdd | 10 nH | 4.2 nH | 3.83 / 0.76 ohm |
+| interstage secondary, into the stack's bottom gate | 20 nH | 42 nH | 7.67 / 7.62 ohm |
+| interstage coupling factor | 0.75 | 0.75 | |
+| capacitance across the primary | 10 fF | 1 pF | |
+| capacitance across the secondary | 0.9 pF | 2.45 pF | |
+| rf choke from vpa to the stack's drain | 22 nH | 46.5 nH | 8.43 / 8.43 ohm |
+| match shunt capacitor at the drain | 2.65 pF | 5.92 pF | |
+| match series inductor | 12.5 nH | 26.4 nH | 4.79 / 4.79 ohm |
+| match DC block to rf_out | 20 pF | 42.3 pF | |
+
+The 433 MHz gate coils are smaller than the coils that would resonate the input, so the gate node keeps an inductive part that cancels the reactance of the 30.4 pF coupling caps. The 433 MHz secondary keeps the reactance of the 915 MHz one, because a larger secondary lets the stack's output reflect gain near 400 MHz, and its small primary brings the transimpedance back to the 915 MHz value. The 1 pF across the 433 MHz primary places the resonance of its leakage inductance at 3.4 GHz, where the stack's gate resistor damps it (row drain_resonance_damping).
+
+`signoff run signoff/erdrive.toml` signs off the 915 MHz band and `signoff run signoff/erdrive.toml -D band=433` the 433 MHz band. `signoff sim` takes the same `-D band=433`.
 
 ## Layout
 
@@ -134,21 +162,22 @@ The compression sweep forces each of the 32 codes at each corner and measures th
 
 | command | what it does |
 |---|---|
-| `make test` | builds the logic and the drawn blocks, extracts them, runs the Python tests, runs `signoff run` on every configuration in signoff/ and prints signoff/pending |
-| `make demo` | runs the whole circuit at the typical corner, prints the tone, the chosen code, the calibration time and the flatness, and writes doc/calibration.png |
+| `make test` | builds the logic and the drawn blocks, extracts them, runs the Python tests, runs `signoff run` on each drawn block's configuration and then on signoff/erdrive.toml once for each band, prints each band's verdict and then signoff/pending |
+| `make demo` | runs the whole circuit at the typical corner in the 915 MHz band and follows its progress (the tone found, each calibration's code and output), prints the tone, the output at the tone, the chosen code, code_at_limit, the calibration time, the flatness and the number of calibrations, and writes doc/calibration.png |
 | `make layout`, `make extracted` | write build/layout/BLOCK.gds for the three drawn blocks, and their extracted and merged netlists in build/extracted/ |
 | `make layout-png` | draws doc/BLOCK_layout.png with KLayout |
 | `make logic` | runs cal_fsm around the real-number model at the four corners' parameters, and its reset test, in Icarus as the logic bench of the sign-off runs them (cases in tests/cases/logic_cases.csv, logs in build/logic) |
 | `make flow`, `make flow-png` | run cal_fsm through the OpenROAD flow and time it at the slow and fast corners (flow/run.sh), and draw doc/cal_fsm_routed.png |
-| `make sweep` | the 32-code compression sweep at the four corners into doc/sweep.csv and doc/sweep.png (about 65 minutes on four cores, not part of make test) |
-| `make source-match` | the whole circuit driven from a source of 15 dB return loss on either side of 50 ohm, at tt and ss_hot (not part of make test) |
+| `make sweep` | the 32-code compression sweep at the four corners in the 915 MHz band into doc/sweep.csv and doc/sweep.png (about 65 minutes on four cores, not part of make test) |
+| `make source-match` | the whole circuit in the 915 MHz band driven from a source of 15 dB return loss on either side of 50 ohm, at tt and ss_hot (not part of make test) |
 | `make model-records` | runs the real-number model with cal_fsm in Icarus at the four corners: the compression curves of all 32 codes, the figures at code 16 and at the calibrated code, and calibrations over tone and comparator offset, into doc/model_*.csv and doc/model_records.rst (two simulations at a time, not part of make test) |
-| `make model-parameters` | runs the model bench at the four corners and writes the fitted parameters into model/parameters/, for the logic bench and the records |
-| `make replica-offset` | the whole circuit with the driver's ground 10 mV above and below the bias DAC's, at tt and ss_hot (not part of make test) |
-| `make datasheet-tables` | writes doc/datasheet_results.rst from the sign-off run left in build/signoff/erdrive and doc/datasheet_flatness.rst from the model's records |
+| `make model-parameters` | runs the model bench at the four corners in the 915 MHz band and writes the fitted parameters into model/parameters/, for the logic bench and the records |
+| `make replica-offset` | the whole circuit in the 915 MHz band with the driver's ground 10 mV above and below the bias DAC's, at tt and ss_hot (not part of make test) |
+| `make no-tone` | calibrates the whole circuit once with no tone at the input, as at bring-up, at the typical corner in each band, and prints the chosen code, code_at_limit, the calibration time and the carrier left at rf_out (not part of make test) |
+| `make datasheet-tables` | writes doc/datasheet_results.rst from the 915 MHz sign-off run left in build/signoff/erdrive-915 and doc/datasheet_flatness.rst from the model's records |
 | `make datasheet-plots` | draws doc/flatness.png, doc/compression.png, doc/ampm.png and doc/calibration_sweep.png from the CSV files of `make model-records` |
 
-Each target builds what it needs, including the Python environment in build/venv from python/requirements.txt. `bash .ci/run` is what CI runs on a clean clone: it installs the system packages and then runs `make test`.
+Each target builds the Python environment in build/venv from python/requirements.txt when it needs it. `bash .ci/run` is what CI runs on a clean clone. It checks that the tools, OpenROAD-flow-scripts under $FLOW_HOME and ngspice's Icarus shim are present, and then runs `make test`.
 
 ## Tools
 
