@@ -6,7 +6,7 @@ module logic_check #(
 
   // expected levels {att_in, att_tap, sample_a, sample_b, latch, det_en, done}
   localparam logic [6:0] RESET_LEVELS  = 7'b0000000;
-  localparam logic [6:0] SETTLE_LEVELS = 7'b0000010;
+  localparam logic [6:0] SETTLE_LEVELS = 7'b1000010;
   localparam logic [6:0] A_LEVELS      = 7'b1010010;
   localparam logic [6:0] B_LEVELS      = 7'b0101010;
   localparam logic [6:0] C_LEVELS      = 7'b1000110;

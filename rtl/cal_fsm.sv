@@ -73,7 +73,11 @@ module cal_fsm (
     end else begin
       state     <= state_next;
       if (state == TRIAL_C) trial_bit <= trial_bit >> 1;
-      att_in    <= (state_next == TRIAL_A) || (state_next == TRIAL_C);
+      // The settle cycles already drive at cycle A's attenuated level. After a full-drive
+      // cycle the output network and detector take longer than a cycle to recover, which
+      // misread the first trial by 0.15 dB at ss_hot in the 433 MHz band.
+      att_in    <= (state_next == SETTLE_FIRST) || (state_next == SETTLE_SECOND)
+                   || (state_next == TRIAL_A) || (state_next == TRIAL_C);
       att_tap   <= (state_next == TRIAL_B);
       sample_a  <= (state_next == TRIAL_A);
       sample_b  <= (state_next == TRIAL_B);
