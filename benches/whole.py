@@ -1,18 +1,26 @@
 import argparse
 import sys
 
-from erdrive_run import (BenchError, code_at, crossing, emf_for_dbm, environment, input_dbm,
-                         output_dbm, phasor, progress, run_deck, set_driver_ground_offset,
+from erdrive_run import (BenchError, carrier, code_at, crossing, emf_for_dbm, environment,
+                         input_dbm, output_dbm, phasor, progress, run_deck, set_driver_ground_offset,
                          set_source_ohm, tone_lines, transient, window)
 
 TONE_OUTPUT_DBM = 6.0
 TONE_TOLERANCE_DB = 0.2
 CALIBRATIONS = 3
-# Calibrated output against the tone, in dB per dB: the least-squares slope of the model's
-# calibrations at the seven tones from 3 dB below to 3 dB above the nominal level, with no
-# comparator offset (Model records, Calibration over tone and offset, at 915 MHz). A corner
-# without a record takes their mean.
-RECORDED_SLOPES = {"tt": 0.77, "ss_cold": 0.67, "ss_hot": 0.60, "ff_cold": 0.62}
+# Calibrated output against the tone, in dB per dB, for each band and corner. A corner without a
+# value takes the mean of its band.
+# At 915 MHz these are the least-squares slopes of the model's calibrations at the seven tones
+# from 3 dB below to 3 dB above the nominal level, with no comparator offset (Model records,
+# Calibration over tone and offset).
+# The model's records do not cover 433 MHz yet, so its slopes are those that the whole bench
+# measured between its first two calibrations. At tt, ss_cold and ff_cold the code held while the
+# tone moved by 0.3 to 1.5 dB, so the output followed the tone whole. At ss_hot the code rose from
+# 18 to 20 while the tone fell 0.77 dB, and the output fell half as much.
+RECORDED_SLOPES = {
+    "915": {"tt": 0.77, "ss_cold": 0.67, "ss_hot": 0.60, "ff_cold": 0.62},
+    "433": {"tt": 1.0, "ss_cold": 1.0, "ss_hot": 0.50, "ff_cold": 1.0},
+}
 # Two calibrations give a measured slope, which replaces the recorded one where it is plausible,
 # an output that moves the same way as the tone by 0.2 to 1.2 dB per dB.
 MEASURED_SLOPES = (0.2, 1.2)
@@ -103,11 +111,19 @@ def calibrate(env, tone_dbm, name):
     return result
 
 
-def recorded_slope(corner):
-    """Slope of the calibrated output against the tone that the records give for a corner."""
-    if corner in RECORDED_SLOPES:
-        return RECORDED_SLOPES[corner]
-    return sum(RECORDED_SLOPES.values()) / len(RECORDED_SLOPES)
+def recorded_slope(band, corner):
+    """Slope of the calibrated output against the tone recorded for a band and corner."""
+    if band not in RECORDED_SLOPES:
+        raise BenchError(f"no recorded slopes for the {band} MHz band")
+    slopes = RECORDED_SLOPES[band]
+    if corner in slopes:
+        return slopes[corner]
+    return sum(slopes.values()) / len(slopes)
+
+
+def band_of_run():
+    """The band that signoff runs, named by its carrier in MHz."""
+    return f"{carrier() / 1e6:.0f}"
 
 
 def start_up(env):
@@ -118,7 +134,7 @@ def start_up(env):
     recorded slope of the corner until two calibrations have measured it.
     """
     tone = find_tone(env)
-    slope = recorded_slope(env.get("corner"))
+    slope = recorded_slope(band_of_run(), env.get("corner"))
     history = []
     for count in range(1, CALIBRATIONS + 1):
         result = calibrate(env, tone, f"calibration_{count}")

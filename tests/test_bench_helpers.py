@@ -154,10 +154,11 @@ def test_standard_cells_fail_without_a_kit(tmp_path, monkeypatch):
         erdrive_run.standard_cell_include("* tt\n")
 
 
-def fake_calibrations(monkeypatch, output):
-    """Calibrations whose output at a tone is output(tone)."""
+def fake_calibrations(monkeypatch, output, band="915"):
+    """Calibrations whose output at a tone is output(tone), in a band."""
     import whole
     tones = []
+    monkeypatch.setattr(whole, "band_of_run", lambda: band)
 
     def calibrate(env, tone, name):
         tones.append(tone)
@@ -209,6 +210,31 @@ def test_start_up_of_a_corner_without_a_record_takes_the_mean_slope(monkeypatch)
     whole, tones = fake_calibrations(monkeypatch, lambda tone: 6.9 + 0.665 * (tone + 10.0))
     assert whole.start_up({"corner": "ff_hot_low"})[2] == 2
     assert tones[1] == pytest.approx(-10.0 - 0.9 / 0.665)
+
+
+def test_start_up_takes_the_slopes_of_its_band(monkeypatch):
+    # ff_cold follows the tone whole at 433 MHz and at 0.62 dB per dB at 915 MHz
+    whole, tones = fake_calibrations(monkeypatch, lambda tone: 5.07 + (tone + 10.0), band="433")
+    assert whole.start_up({"corner": "ff_cold"})[2] == 2
+    assert tones[1] == pytest.approx(-10.0 + 0.93)
+    whole, tones = fake_calibrations(monkeypatch, lambda tone: 5.07 + 0.62 * (tone + 10.0))
+    assert whole.start_up({"corner": "ff_cold"})[2] == 2
+    assert tones[1] == pytest.approx(-10.0 + 0.93 / 0.62)
+    # the mean of the 433 MHz slopes 1.0, 1.0, 0.5 and 1.0 is 0.875
+    whole, tones = fake_calibrations(monkeypatch, lambda tone: 6.7 + 0.875 * (tone + 10.0), band="433")
+    assert whole.start_up({"corner": "ff_hot_low"})[2] == 2
+    assert tones[1] == pytest.approx(-10.0 - 0.7 / 0.875)
+
+
+def test_start_up_fails_in_a_band_without_recorded_slopes(monkeypatch):
+    whole, tones = fake_calibrations(monkeypatch, lambda tone: 7.0, band="300")
+    with pytest.raises(erdrive_run.BenchError, match="300 MHz"):
+        whole.start_up({"corner": "tt"})
+
+
+def test_band_of_run_names_the_carrier_in_mhz(band_433):
+    import whole
+    assert whole.band_of_run() == "433"
 
 
 def test_start_up_fails_when_the_output_does_not_land(monkeypatch):
