@@ -203,11 +203,13 @@ The search runs from the most significant bit down. Each trial code takes three 
        edge in the middle of the cycle the trial bit is cleared if hold_b lies above hold_a
        (gain compresses at the tone), and the next trial bit is set.
 
-The sequence is two cycles of reset synchroniser, two cycles for the bias to settle, five
-trials of three cycles, and one cycle that applies the chosen code with both attenuators at
-0 dB and raises done. done rises 20 clock edges after the reset
-release, which the whole-circuit bench measures at 975 ns. det_en falls with done, which turns
-the envelope detector off, and the code stays until the next reset.
+The sequence is two cycles of reset synchroniser, two cycles for the bias and the detector to
+settle, five trials of three cycles, and one cycle that applies the chosen code with both
+attenuators at 0 dB and raises done. det_en rises and the input attenuator goes to 6.02 dB at
+the first settle cycle, so the first trial's reading follows the same drive as every later one.
+done rises 20 clock edges after the reset release, which the whole-circuit bench measures at
+975 ns. det_en falls with done, which turns the envelope detector off, and the code stays until
+the next reset.
 
 Calibration status
 ~~~~~~~~~~~~~~~~~~

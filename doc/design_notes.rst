@@ -488,6 +488,53 @@ The entries below were met while adding the 433 MHz band. Their figures are from
 runs of the named bench with ``-D band=433`` (or the 915 MHz band where the entry says so), with
 the drawn core extracted.
 
+Passives scaled by reactance
+   The first 433 MHz band file scaled every passive to the 915 MHz reactances. At 433 MHz the
+   stack's input loss is about 3.5 kohm against 0.76 kohm at 915 MHz, because its gate
+   resistor in series with the gate capacitance loses less, so the loaded secondary gains 3 to
+   5 dB. The calibration would have cut the driver current to match and moved the code towards
+   the bottom of its range. The 433 MHz passives are now designed to the transimpedance from the
+   driver's differential current to the stack's bottom gate, which the interstage bench compares
+   with the 915 MHz set at every corner (row interstage_band_match).
+
+Output instability with a large secondary
+   A secondary of five times the 915 MHz inductance (100 nH, with a 4.4 nH primary) let the
+   stack's input loss hold the loaded Q near 9, but it raised the impedance behind the stack's
+   gate until the stack's output reflected gain near 400 MHz. The stability bench read abs(S22)
+   of 1.21 at 398 MHz and K of -17280 at ff_cold, three corners were unstable, and the same
+   oscillation stretched vb1 settling to 399 ns and the bias start-up to 479 ns at ff_cold. The
+   secondary is now 42 nH, the 915 MHz reactance, which leaves a loaded Q of about 12, and a
+   4.2 nH primary brings the transimpedance back to its 915 MHz value.
+
+Undamped resonance of the drains above 1 GHz
+   The driver's drains show negative conductance above about 1.3 GHz. With a small primary
+   alone the resonance of its leakage inductance sat near 7 GHz, where nothing damps it, and the
+   S-parameters at the pads cannot see it. The 433 MHz band puts 1 pF across the primary, which
+   moves that resonance to 3.4 GHz, where the stack's gate resistor damps it. The drain_damping
+   bench parts the driver's drains from the primary and reads the net conductance of driver and
+   interstage at every resonance from 1 to 12 GHz at codes 0, 16 and 31 (row
+   drain_resonance_damping, at least 0 mS).
+
+First trial after full drive
+   At ss_hot in the 433 MHz band the whole bench calibrated to code 15 with 0.317 dB of flatness,
+   and the gain bench read 0.527 dB of deviation at +6 dBm against 0.5 dB. The first trial at
+   code 16 read 2.9 mV of compression where the output showed 0.11 dB of expansion, and the
+   four later trials then held their bits. The settle cycles ran both attenuators at 0 dB, so
+   cycle A of the first trial followed 100 ns of full drive, while every later cycle A follows a
+   cycle C at the same attenuated drive. The output network and the detector had not recovered
+   within the cycle. The logic now sets the input attenuator to 6.02 dB through the settle
+   cycles. The whole bench at ss_hot then chose code 20 with 0.095 dB of flatness, and the 915
+   MHz codes and flatness at the four corners came out as before.
+
+Tone correction at 433 MHz
+   With the 915 MHz slopes the whole and gain benches at ff_cold in the 433 MHz band took three
+   calibrations. The first calibration chose code 12 and missed by +0.93 dB, because the tone
+   was set at code 16, and the code then held at 12 while the tone moved by 1.5 and then
+   -0.56 dB, so the output followed the tone whole and the 0.62 slope overshot by 0.56 dB. The
+   slopes are now kept for each band. At 433 MHz they are the ones that the whole bench
+   measured, 1.0 where the code held (tt, ss_cold and ff_cold) and 0.50 at ss_hot, where the code
+   rose from 18 to 20.
+
 Windows sized in periods inside timelines in ns
    The detector benches counted their windows in carrier periods inside timelines fixed in ns.
    At 433 MHz the detector_slope settling scan of 44 periods (101.6 ns) crossed the hold
