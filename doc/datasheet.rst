@@ -29,7 +29,7 @@ Block diagram
                   att_in     30.4 pF  | vb1                             vpa                   |
                                       |                                           tap_atten [0/6.02 dB]
    iref --[bias_dac: steered 5-bit DAC into a cascoded replica]                           | att_tap
-                  ^ code[4:0]                                                       envelope_det
+                  ^ code[4:0]                                                       envelope_det <-- band
                   |                                                                        |
    cal_fsm <-- cmp <-- comparator (StrongARM) <-- hold_a, hold_b <-- sample_hold <---------+
      clk, rst_n, done, code_at_limit
@@ -244,9 +244,9 @@ circuit with the core extracted from its layout (E), from a bench that also hold
 simulated from their schematics (S), or from the real-number model (M).
 
 The summary below takes each figure at the typical corner and at the corner where it is worst.
-The transistor figures and the model rows come from ``signoff run signoff/erdrive.toml`` at
-commit 923bc98 on 2026-12-20, the records from ``make model-records`` at commit 184bcd3
-(doc/model_records.rst).
+The transistor figures and the model rows come from ``signoff run signoff/erdrive.toml -D
+band=915`` at commit 41c30d7 on 2026-12-21, the records from ``make model-records`` at commit
+41c30d7 (doc/model_records.rst).
 
 .. list-table::
    :header-rows: 1
@@ -257,23 +257,23 @@ commit 923bc98 on 2026-12-20, the records from ``make model-records`` at commit 
      - Limit
      - Source
    * - Small-signal gain at the calibrated code
-     - 17.73 dB
+     - 17.95 dB
      - 14.17 dB (ss_hot)
      - at least 10 dB
      - S
    * - Gain at +8 dBm less small-signal gain, after calibration
-     - 0.010 dB
-     - 0.178 dB (ss_hot)
+     - 0.031 dB
+     - 0.183 dB (ss_hot)
      - at most 1 dB
      - S
    * - Gain at +6 dBm less small-signal gain, after calibration
-     - 0.074 dB
-     - 0.224 dB (ss_hot)
+     - 0.046 dB
+     - 0.235 dB (ss_hot)
      - at most 0.5 dB
      - S
    * - Gain at the tone less gain 6.02 dB below, after calibration
-     - 0.047 dB
-     - 0.081 dB (ss_hot)
+     - 0.027 dB
+     - 0.102 dB (ss_hot)
      - at most 0.5 dB
      - S
    * - Reset release to done
@@ -282,8 +282,8 @@ commit 923bc98 on 2026-12-20, the records from ``make model-records`` at commit 
      - at most 1200 ns
      - S
    * - Calibration error from detector-path mismatch, mean -3 and +3 sigma
-     - -0.037, +0.098 dB
-     - -0.059, +0.157 dB (ss_hot)
+     - -0.029, +0.090 dB
+     - -0.045, +0.134 dB (ss_hot)
      - within 0.3 dB
      - S
    * - Rollett K, 10 MHz to 6 GHz, every code
@@ -292,7 +292,7 @@ commit 923bc98 on 2026-12-20, the records from ``make model-records`` at commit 
      - above 1
      - S
    * - Total power at +8 dBm out
-     - 44.32 mW
+     - 44.37 mW
      -
      - at most 50 mW (tt)
      - S
@@ -374,8 +374,8 @@ AM-PM at the calibrated code from the model. The model adds the driver's own pha
 gate swing and the output side's phase against its drive, each taken from a block simulation at
 the corner. Up to +6 dBm the model bench reads 1.39 degrees at tt, 2.04 at ss_cold, 3.79 at
 ss_hot and 0.82 at ff_cold, while the transistors' output phase moves 1.13, 1.80, 3.19 and 0.75
-degrees between small signal and +6 dBm (``signoff run signoff/erdrive.toml`` at commit 923bc98
-on 2026-12-20). The model reads up to 0.6 degrees high. Its driver table is taken at code 16
+degrees between small signal and +6 dBm (``signoff run signoff/erdrive.toml -D band=915`` at
+commit 41c30d7 on 2026-12-21). The model reads up to 0.6 degrees high. Its driver table is taken at code 16
 with the drains held at vdd, and the transistors' figure comes from two drive points only. The
 stretch row am_pm (3 degrees) is judged at tt only, and ss_hot exceeds it.
 
@@ -400,8 +400,8 @@ Results at every corner
 ~~~~~~~~~~~~~~~~~~~~~~~
 
 The tables below give every row of the specification and every budget of the design at every
-corner, from ``signoff run signoff/erdrive.toml`` at commit 923bc98 on 2026-12-20, with driver,
-bias_dac and output_stack extracted from their layouts and the other blocks from their
+corner in the 915 MHz band, from ``signoff run signoff/erdrive.toml -D band=915`` at commit
+41c30d7 on 2026-12-21, with driver, bias_dac and output_stack extracted from their layouts and the other blocks from their
 schematics. A figure is marked E where every block of its bench was extracted, S where its bench
 also holds a block simulated from its schematic, and M where it comes from the model
 (model_agreement compares the model with the transistors). The rows of the logic run once with
@@ -448,9 +448,10 @@ Calibration logic
 cal_fsm (rtl/cal_fsm.sv) goes through the stock OpenROAD flow on sky130hd with the configuration
 in flow/, started by ``bash flow/run.sh``, which then times the routed block with OpenSTA at
 ss_n40C_1v60 and at ff_n40C_1v95, each alone, with the flow's parasitics and a 5% derate. In
-``signoff run signoff/erdrive.toml`` at commit 923bc98 on 2026-12-20 the block was routed with
-no violation, its worst setup slack was 0.596 ns at the slow corner and its worst hold slack
-0.157 ns at the fast corner. It has 116 cells, taps and fillers aside, in a core of 3103 um2.
+``signoff run signoff/erdrive.toml -D band=915`` at commit 41c30d7 on 2026-12-21 the block was
+routed with no violation, its worst setup slack was 0.597 ns at the slow corner and its worst
+hold slack 0.159 ns at the fast corner. It has 120 cells, taps and fillers aside, in a core of
+3128 um2.
 
 The logic's self-checking bench (benches/logic_check.sv) runs cal_fsm against the model at the
 four corners' parameters over 49 cases of tone level and comparator offset

@@ -599,6 +599,15 @@ Bench output held back until the end
    it exited. The benches now write each progress line at once, and ``make demo`` follows the
    log while the bench runs.
 
+Two bands side by side on half the cores
+   ``bash .ci/run`` with the two bands side by side, each run on half the cores, took 6604 s on
+   a clean clone. The 433 MHz run has about half the 915 MHz run's CPU time, so its cores sat
+   idle for the second half of the 915 MHz run, which alone took about 4600 s on four cores.
+   Running both on all cores at once would put two gain benches on each core, against a
+   45-minute limit that a gain bench already uses 27 minutes of on that machine. The bands now
+   run one after the other, each on all cores. Locally the 915 MHz run then took 2526 s and the
+   433 MHz run @@433T s.
+
 Vb1 loop bench with the 915 MHz passives written in
    benches/vb1_loop.sp carried the 915 MHz gate coil and transformer values, so it would have
    judged the 915 MHz network in both bands. It now takes the band file's values.

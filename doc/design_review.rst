@@ -456,3 +456,145 @@ and the plan. Its findings are numbered V1 to V8.
      - Model bench: AM-PM up to +6 dBm of 1.39 degrees at tt and 3.79 at ss_hot from the model,
        1.13 and 3.19 degrees between small signal and +6 dBm on the transistors. The stretch
        row am_pm holds at tt only.
+
+Review of the 433 MHz band plan
+-------------------------------
+
+The plan for the 433 MHz band was reviewed before its design with the same method. Its findings
+are numbered B1 to B5. Unless a row says otherwise, figures are from the sign-off runs of
+commit 41c30d7 in both bands, ``signoff run signoff/erdrive.toml`` and ``signoff run
+signoff/erdrive.toml -D band=433``, with driver, bias_dac and output_stack extracted from their
+layouts, given as tt, ss_cold, ss_hot and ff_cold.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 30 23
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run, and what it gave
+   * - B1
+     - At 433 MHz and ff_cold the carrier reaches the holds through four sections past their
+       corners, so the ripple grows about 16 times from its 915 MHz value.
+     - Blocks ripple_carrier_a and _b at 433 MHz.
+     - The detector has a section that the band input switches in, 5 pF on the follower output
+       and 1.5 pF on the output pole, with each plate tied to its node when the band input is
+       low. It takes out 2.6 times more carrier at ff_cold, not the 8 times asked, and three
+       recorded attempts at more (design notes, Carrier ripple of the detector at 433 MHz)
+       pushed detector settling or hold acquisition at ss_hot past their budgets. The ripple
+       rows at ff_cold, hold acquisition and the pedestal difference stay pending at 433 MHz.
+     - @@B1
+   * - B2
+     - 433 MHz passives scaled to the 915 MHz reactances give 3 to 5 dB more gain, and the
+       search would move the code towards the bottom of its range.
+     - Blocks code_step at ss_hot and calibrated_code at ff_cold.
+     - The 433 MHz passives are designed to the transimpedance from the driver's differential
+       current to the stack's bottom gate (README, Bands). The interstage bench runs both bands'
+       passives into the extracted stack at code 16.
+     - interstage bench, 433 MHz against 915 MHz: -0.07, +0.05, -0.37 and +0.30 dB (row
+       interstage_band_match, within 1 dB). @@B2 ``make sweep`` runs the 915 MHz band only.
+   * - B3
+     - The loss resistors of spice/passives.spice were written at 915 MHz, which leaves every
+       coil at Q = 7.1 at 433 MHz.
+     - Blocks stack_saturation at ss_hot at 433 MHz.
+     - Every loss resistor takes {carrier}.
+     - inductor_q bench, lowest and highest Q of the gate coils, interstage windings, rf choke
+       and match series coil: 14.99 and 15.00 in both bands. stack bench at 433 MHz:
+       stack_saturation @@B3 dBm at ss_hot.
+   * - B4
+     - The benches counted windows in carrier periods inside timelines in ns, so at 433 MHz
+       several windows crossed the next event or opened before time zero.
+     - Blocks detector_settling, the stack rows and cal_error at 433 MHz.
+     - Every window holds floor(segment x carrier) whole periods inside its segment, and a bench
+       prints no figure or fails when a window would cross an event
+       (python/erdrive_measure/windows.py, and the same rule inside each deck).
+     - tests/test_windows.py. Every row prints a figure in both bands. At 915 MHz, against the
+       run of commit 923bc98, @@B4
+   * - B5
+     - Two bands at the cost of one band's steps would take CI past its time.
+     - CI time.
+     - Every transient caps its largest step at 0.0366 of the carrier period (0.0183 where a
+       deck used 20 ps), which is the 40 ps of the 915 MHz runs and 84.5 ps at 433 MHz. The
+       bands run one after the other on all cores, and the 433 MHz fault runs the
+       detector_slope bench only.
+     - detector bench at tt, 433 MHz, nominal sample: the flip moved 0.0016 dB between 40 and
+       84.5 ps. @@B5
+
+Review of the 915 MHz landing
+-----------------------------
+
+The signed-off 915 MHz design was reviewed again before the 433 MHz band was added. Its
+findings continue the numbering at F16. Runs are named in each row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 30 23
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run, and what it gave
+   * - F16
+     - README.md and the design notes said that ten kit delay cells delay the comparator's latch
+       input, where spice/comparator.spice has a 30 kohm and 200 fF RC behind two inverters.
+     - Documents.
+     - README.md, the datasheet and the design notes now describe the RC. The rest of them was
+       read against spice/, benches/, rtl/, model/, the Makefile and signoff/erdrive.toml for
+       the same kind of drift, and 26 more places were brought in line. Among them the
+       datasheet stated the comparator's decision the wrong way round, described one band only,
+       and named report paths and make targets as they were before the files moved.
+     - Read of README.md, doc/datasheet.rst and doc/design_notes.rst against the sources at
+       commit 41c30d7.
+   * - F17
+     - code_at_limit stayed inside the co-simulation wrapper, so no transistor run could show
+       it, and no run showed a calibration with no tone.
+     - Coverage of the calibration status.
+     - rtl/cal_fsm_cosim.sv carries code_at_limit out as bit 12 of its output vector, and the
+       benches take it through a kit buffer. The whole and gain benches print it in both bands.
+       ``make no-tone`` calibrates the whole circuit with no tone at tt in both bands, and the
+       datasheet (Calibration status) says what the part does then.
+     - tests/test_cal_fsm_cosim.py. Sign-off runs of commit 41c30d7: code_at_limit 0 at every
+       corner in both bands. @@F17
+   * - F18
+     - benches/ held the datasheet's tables and plots, the results table, the sweep report, the
+       calibration plot and the model's records beside the benches.
+     - Layout of the project.
+     - The report and plot generators are in doc/ beside the documents they write, and the
+       model's records (model_records.py and model_records.sv) are in model/. Every make target
+       keeps its name.
+     - ``make model-records`` at commit 41c30d7 (773 s) gave the same records as before with
+       only their commit changed. @@F18
+   * - F19
+     - Five test benches wired cal_fsm to the model or its stand-in port by port.
+     - Duplicated code.
+     - model/calibration_harness.sv joins cal_fsm to the model, with a parameter that leaves the
+       model out and takes cmp from the bench. The model bench, the model's records, the logic
+       bench, its reset test and tests/cases/cal_fsm_tb.sv all use it.
+     - Logic bench in both sign-off runs of commit 41c30d7: 0 failures and 0 unknown outputs
+       (rows logic_bench and logic_reset). ``duplicates`` no longer lists those pairs.
+   * - F20
+     - ``make demo`` printed nothing during the 17 minutes of the whole-circuit run.
+     - Usability.
+     - The benches write each progress line at once (the tone found, each calibration's code,
+       code_at_limit and output, and each tone correction), and ``make demo`` follows the
+       bench's log while it runs.
+     - @@F20
+   * - F21
+     - doc/calibration.png showed an older run than the one the README named, titled as the
+       schematic.
+     - Documents.
+     - doc/plot_calibration.py titles each plot with its corner, band, view and run, and
+       ``make demo`` passes them.
+     - @@F21
+   * - F22
+     - Each tone correction recovered only about half the miss, so the benches needed all three
+       calibrations at ss_hot and passed the 0.2 dB tolerance by 0.01 dB.
+     - Run time and margin of the whole and gain benches.
+     - Each correction divides the miss by the slope of the calibrated output against the tone,
+       recorded for each band and corner, and from the third calibration on by the slope that
+       the last two calibrations measured. Three calibrations stay the cap, and the benches
+       print the count. The datasheet (Normal operation) states the procedure.
+     - @@F22

@@ -76,78 +76,89 @@ The driver is one row of 404 nfet_01v8 fingers, four of them dummies, with the p
 |---|---|---|
 | ![driver layout](doc/driver_layout.png) | ![bias_dac layout](doc/bias_dac_layout.png) | ![output_stack layout](doc/output_stack_layout.png) |
 
-The calibration logic goes through the stock OpenROAD flow on sky130hd (OpenROAD-flow-scripts under $FLOW_HOME) with the configuration in flow/. `bash flow/run.sh` runs it from rtl/cal_fsm.sv to a routed block in build/flow/, times that block with OpenSTA at ss_n40C_1v60 and at ff_n40C_1v95, each Liberty alone, with the flow's parasitics and a 5% derate, and prints the figures that the bench flow of signoff/erdrive.toml judges. The routed block (doc/cal_fsm_routed.png) has 116 cells, taps and fillers aside, in a core of 3103 um2.
+The calibration logic goes through the stock OpenROAD flow on sky130hd (OpenROAD-flow-scripts under $FLOW_HOME) with the configuration in flow/. `bash flow/run.sh` runs it from rtl/cal_fsm.sv to a routed block in build/flow/, times that block with OpenSTA at ss_n40C_1v60 and at ff_n40C_1v95, each Liberty alone, with the flow's parasitics and a 5% derate, and prints the figures that the bench flow of signoff/erdrive.toml judges. In the 915 MHz sign-off run of commit 41c30d7 the routed block (doc/cal_fsm_routed.png, drawn by `make flow-png` at the same commit) has 120 cells, taps and fillers aside, in a core of 3128 um2.
 
 Magic's extraction gives every finger its own device. The whole circuit simulates each block's extraction with its parallel transistors merged into one instance with m (python/erdrive_layout/reduce.py), which keeps every parasitic capacitor and reads each block's row within 0.1% of the figure on Magic's own netlist (doc/design_notes.rst, Extracted core with merged fingers).
 
 ## Results
 
-All figures below come from one run of `signoff run signoff/erdrive.toml` on 2026-12-20 at commit 923bc98, the run that `make test` makes, with driver, bias_dac and output_stack extracted from their layouts (merged netlists in build/extracted/) and the other blocks from their schematics. A figure is marked E where every block of its bench was extracted and S where its bench also holds a block simulated from its schematic, as signoff reports it, M where it comes from the real-number model, and L for the logic's bench and flow, which run once with no corner. The first rows are the specification's, from function_typical to flow_hold_slack. The rows after them are the design's own budgets, and the two rows of mismatch (cal_error and cal_error_corners) give the bounds at three sigma below and above the mean of 30 fixed-seed samples.
+The figures below come from the two sign-off runs of commit 41c30d7 on 2026-12-21, `signoff run signoff/erdrive.toml -D band=915` and `signoff run signoff/erdrive.toml -D band=433`, the runs that `make test` makes, with driver, bias_dac and output_stack extracted from their layouts (merged netlists in build/extracted/) and the other blocks from their schematics. Each table is written by doc/results_table.py from its run's spec/values.csv. A figure is marked E where every block of its bench was extracted and S where its bench also holds a block simulated from its schematic, as signoff reports it, M where it comes from the real-number model, and L for the logic's bench and flow, which run once with no corner. The first rows are the specification's, from function_typical to flow_hold_slack. The rows after them are the design's own budgets, and the two rows of mismatch (cal_error and cal_error_corners) give the bounds at three sigma below and above the mean of 30 fixed-seed samples. The row interstage_band_match runs the passives of both bands in either run, so it reads the same in both.
+
+### 915 MHz band
 
 | row | unit | tt | ss_cold | ss_hot | ff_cold | limit |
 |---|---|---|---|---|---|---|
-| function_typical | dB | 0.047 S |  |  |  | at most 0.5 |
-| function_corners | dB | 0.047 S | 0.069 S | 0.081 S | 0.011 S | at most 0.5 |
+| function_typical | dB | 0.027 S |  |  |  | at most 0.5 |
+| function_corners | dB | 0.027 S | 0.074 S | 0.102 S | 0.011 S | at most 0.5 |
 | cal_time | ns | 975.4 S | 975.6 S | 975.5 S | 975.2 S | at most 1200 |
-| gain_small_signal | dB | 17.73 S | 19.69 S | 14.17 S | 19.83 S | at least 10 |
-| gain_flat_8dbm | dB | 0.01 S | 0.004 S | 0.178 S | 0.1 S | at most 1 |
-| gain_flat_6dbm | dB | 0.074 S | 0.141 S | 0.224 S | 0.002 S | at most 0.5 |
-| cal_choice | dB | 0.029 S | 0.033 S | 0.043 S | -0.014 S | at most 0.1 |
-| cal_error | dB | -0.03667, 0.0985 S |  |  |  | at least -0.3, at most 0.3 |
+| gain_small_signal | dB | 17.95 S | 19.69 S | 14.17 S | 19.83 S | at least 10 |
+| gain_flat_8dbm | dB | 0.031 S | 0.001 S | 0.183 S | 0.1 S | at most 1 |
+| gain_flat_6dbm | dB | 0.046 S | 0.139 S | 0.235 S | 0.002 S | at most 0.5 |
+| cal_choice | dB | 0.027 S | 0.028 S | 0.05 S | -0.014 S | at most 0.1 |
+| cal_error | dB | -0.029, 0.0902 S |  |  |  | at least -0.3, at most 0.3 |
 | stability_k |  | 264.3 S | 224.5 S | 619.7 S | 115.5 S | at least 1 |
 | stability_delta |  | 0.9578 S | 0.9598 S | 0.9603 S | 0.9529 S | at most 1 |
-| power_total | mW | 44.32 S |  |  |  | at most 50 |
-| model_agreement | dB | 0.147 M | 0.14 M | 0.255 M | 0.071 M | at most 0.5 |
+| power_total | mW | 44.37 S |  |  |  | at most 50 |
+| model_agreement | dB | 0.148 M | 0.14 M | 0.256 M | 0.071 M | at most 0.5 |
 | pae_p1db | % | 26.74 M |  |  |  | at least 25 |
 | am_pm | deg | 1.387 M |  |  |  | at most 3 |
 | logic_bench |  | 0 L |  |  |  | at most 0 |
 | logic_reset |  | 0 L |  |  |  | at most 0 |
 | flow_violations |  | 0 L |  |  |  | at most 0 |
-| flow_setup_slack | ns | 0.5956 L |  |  |  | at least 0 |
-| flow_hold_slack | ns | 0.1574 L |  |  |  | at least 0 |
-| calibrated_code |  | 19 S | 18 S | 21 S | 16 S | at least 3, at most 28 |
-| code_step | dB | 0.029 S | 0.033 S | 0.063 S | 0.018 S | at most 0.08 |
-| gain_ladder_settled | dB | 0.0001 S | 0.0001 S | 0.0007 S | 0 S | at most 0.02 |
+| flow_setup_slack | ns | 0.5966 L |  |  |  | at least 0 |
+| flow_hold_slack | ns | 0.1588 L |  |  |  | at least 0 |
+| calibrated_code |  | 20 S | 18 S | 21 S | 16 S | at least 3, at most 28 |
+| code_step | dB | 0.027 S | 0.032 S | 0.05 S | 0.018 S | at most 0.08 |
+| gain_ladder_settled | dB | 0 S | 0 S | 0.0005 S | 0 S | at most 0.02 |
 | attenuator_step | dB | 6.017 S | 6.009 S | 5.997 S | 6.045 S | at least 5.99, at most 6.05 |
-| attenuator_return_loss_0db | dB | 26.38 S | 21.5 S | 16.97 S | 23.44 S | at least 20 |
-| attenuator_return_loss_6db | dB | 25.8 S | 22.42 S | 18 S | 19.71 S | at least 20 |
-| driver_drain_source | V | 0.4451 S | 0.428 S | 0.5153 S | 0.386 S | at most 1.95 |
-| driver_drain_gate | V | 0.4598 S | 0.5125 S | 0.4885 S | 0.4382 S | at most 1.95 |
-| cascode_drain_source | V | 1.516 S | 1.334 S | 1.374 S | 1.706 S | at most 1.95 |
-| cascode_drain_gate | V | 0.8776 S | 0.5968 S | 0.7332 S | 1.081 S | at most 1.95 |
-| stack_bottom_drain_source | V | 2.365 S | 1.936 S | 2.147 S | 2.624 S | at most 11 |
-| stack_bottom_drain_gate | V | 1.685 S | 1.172 S | 1.679 S | 1.868 S | at most 5.5 |
-| stack_top_drain_source | V | 2.506 S | 2.604 S | 2.347 S | 2.528 S | at most 11 |
-| stack_top_drain_gate | V | 1.34 S | 1.367 S | 1.237 S | 1.338 S | at most 5.5 |
-| stack_mid_share |  | 0.5079 S | 0.4374 S | 0.5568 S | 0.4876 S | at least 0.4, at most 0.6 |
+| attenuator_return_loss_0db | dB | 26.36 S | 21.5 S | 16.97 S | 23.44 S | at least 20 |
+| attenuator_return_loss_6db | dB | 25.79 S | 22.42 S | 18 S | 19.71 S | at least 20 |
+| driver_drain_source | V | 0.4429 S | 0.4271 S | 0.5134 S | 0.386 S | at most 1.95 |
+| driver_drain_gate | V | 0.4596 S | 0.5099 S | 0.4822 S | 0.4382 S | at most 1.95 |
+| cascode_drain_source | V | 1.517 S | 1.331 S | 1.362 S | 1.706 S | at most 1.95 |
+| cascode_drain_gate | V | 0.8766 S | 0.5924 S | 0.7222 S | 1.081 S | at most 1.95 |
+| stack_bottom_drain_source | V | 2.364 S | 1.929 S | 2.137 S | 2.624 S | at most 11 |
+| stack_bottom_drain_gate | V | 1.683 S | 1.148 S | 1.638 S | 1.868 S | at most 5.5 |
+| stack_top_drain_source | V | 2.504 S | 2.584 S | 2.329 S | 2.528 S | at most 11 |
+| stack_top_drain_gate | V | 1.339 S | 1.347 S | 1.218 S | 1.338 S | at most 5.5 |
+| stack_mid_share |  | 0.508 S | 0.4385 S | 0.5583 S | 0.4876 S | at least 0.4, at most 0.6 |
 | tap_step | dB | 6.033 S | 6.042 S | 6.048 S | 6.021 S | at least 5.99, at most 6.05 |
 | tap_loading | dB | -0.08644 S | -0.082 S | -0.07696 S | -0.09923 S | at least -0.1 |
 | stack_saturation | dBm | 13.58 E | 13.17 E | 11.02 E | 15.28 E | at least 10.5 |
 | stack_compression | dB | 0.8673 E | 1.017 E | 1.829 E | 0.6559 E | at most 2.5 |
+| inductor_q_lowest |  | 14.99 E | 14.99 E | 14.99 E | 14.99 E | at least 14.9, at most 15.1 |
+| inductor_q_highest |  | 15 E | 15 E | 15 E | 15 E | at least 14.9, at most 15.1 |
+| interstage_band_match | dB | -0.07388 S | 0.04927 S | -0.3702 S | 0.2987 S | at least -1, at most 1 |
+| drain_resonance_damping | mS | 0.2264 S | 0.2384 S | 0.268 S | 0.1414 S | at least 0 |
 | vb1_settling_8to4 | ns | 26.41 S | 26.03 S | 37.7 S | 18.95 S | at most 40 |
 | vb1_settling_1to0 | ns | 24.84 S | 23.81 S | 36 S | 17.56 S | at most 40 |
 | bias_startup | ns | 96.53 S | 113 S | 133.1 S | 70.24 S | at most 150 |
 | vb1_loop_phase_margin | deg | 112.2 S | 115.7 S | 108.9 S | 115.9 S | at least 60 |
-| detector_slope | mV/dB | 78.54 S | 84.48 S | 54.8 S | 106.4 S | at least 40 |
-| ripple_carrier_a | mV | 0.05822 S | 0.03776 S | 0.01673 S | 0.235 S | at most 0.5 |
-| ripple_carrier_b | mV | 0.05888 S | 0.03316 S | 0.01452 S | 0.2331 S | at most 0.5 |
-| ripple_harmonic_a | mV | 0.02314 S | 0.02331 S | 0.01644 S | 0.03407 S | at most 0.5 |
-| ripple_harmonic_b | mV | 0.03771 S | 0.02158 S | 0.03059 S | 0.01994 S | at most 0.5 |
+| detector_slope | mV/dB | 78.53 S | 84.47 S | 54.79 S | 106.3 S | at least 40 |
+| ripple_carrier_a | mV | 0.05662 S | 0.03667 S | 0.01625 S | 0.2287 S | at most 0.5 |
+| ripple_carrier_b | mV | 0.05624 S | 0.03131 S | 0.01353 S | 0.2259 S | at most 0.5 |
+| ripple_harmonic_a | mV | 0.02319 S | 0.02331 S | 0.01642 S | 0.03432 S | at most 0.5 |
+| ripple_harmonic_b | mV | 0.03764 S | 0.02157 S | 0.0306 S | 0.01943 S | at most 0.5 |
 | detector_settling | ns | 24.04 S | 22.95 S | 31.69 S | 21.86 S | at most 40 |
-| hold_acquisition_a | ns | 14.21 S | 15.3 S | 12.02 S | 9.836 S | at most 20 |
+| hold_acquisition_a | ns | 14.21 S | 15.3 S | 13.11 S | 9.836 S | at most 20 |
 | hold_acquisition_b | ns | 14.21 S | 13.11 S | 13.11 S | 8.743 S | at most 20 |
-| hold_pedestal | mV | 0.0821 S | 0.2133 S | 0.0077 S | 0.2951 S | at least -0.5, at most 0.5 |
-| hold_droop_a | mV | 0.0005 S | 0.0005 S | 0.0015 S | 0.0003 S | at least -0.5, at most 0.5 |
-| hold_droop_b | mV | 0.0002 S | 0.0002 S | 0.001 S | 0.0002 S | at least -0.5, at most 0.5 |
-| comparator_decision | ns | 2.232 S | 4.441 S | 2.838 S | 1.776 S | at most 10 |
+| hold_pedestal | mV | 0.0783 S | 0.2091 S | 0.0073 S | 0.2927 S | at least -0.5, at most 0.5 |
+| hold_droop_a | mV | 0.0004 S | 0.0005 S | 0.0015 S | 0.0003 S | at least -0.5, at most 0.5 |
+| hold_droop_b | mV | 0.0001 S | 0.0001 S | 0.001 S | 0.0001 S | at least -0.5, at most 0.5 |
+| comparator_decision | ns | 2.25 S | 4.441 S | 2.838 S | 1.776 S | at most 10 |
 | latch_after_hold | ns | 4.228 S | 6.119 S | 6.129 S | 2.939 S | at least 2 |
 | model_calibrated_code |  | 21 M | 20 M | 22 M | 17 M | at least 3, at most 28 |
 | model_flatness | dB | 0.012 M | 0.03 M | 0.072 M | 0.013 M | at most 0.5 |
-| cal_error_corners | dB |  | -0.01929, 0.1115 S | -0.05937, 0.1567 S | -0.03204, 0.0727 S | at least -0.3, at most 0.3 |
-| comparator_in_time | ns | 6.617 S | 10.83 S | 9.168 S | 4.848 S | at most 20 |
+| cal_error_corners | dB |  | -0.01387, 0.0975 S | -0.04515, 0.1342 S | -0.02844, 0.06432 S | at least -0.3, at most 0.3 |
+| comparator_in_time | ns | 6.634 S | 10.83 S | 9.168 S | 4.848 S | at most 20 |
 
-The run's verdict is SIGNOFF OPEN. Every row is met except the input return loss at ss_hot in both attenuator states and at ff_cold in the 6.02 dB state, which stay pending after three recorded attempts (doc/design_notes.rst, Input return loss against resistor spread). The stretch rows pae_p1db and am_pm are met at tt. The chosen code lies between 16 and 21 at the four corners, and at six crossed corners of process, supply, temperature and passives the whole circuit calibrates to within 0.080 dB (doc/design_notes.rst, Crossed corners). From a source of 15 dB return loss on either side of 50 ohm the flatness after calibration stays within 0.118 dB at tt and ss_hot (`make source-match`), and with the driver's ground up to 10 mV below or 5 mV above the bias DAC's it stays within 0.109 dB (`make replica-offset`, doc/design_notes.rst, Ground offset between the replica and the driver).
+The run's verdict is SIGNOFF OPEN. Every row is met except the input return loss at ss_hot in both attenuator states and at ff_cold in the 6.02 dB state, which stay pending after three recorded attempts (doc/design_notes.rst, Input return loss against resistor spread). The stretch rows pae_p1db and am_pm are met at tt. The chosen code lies between 16 and 21 at the four corners, and at six crossed corners of process, supply, temperature and passives the whole circuit calibrated to within 0.080 dB in an earlier run of the schematic (doc/design_notes.rst, Crossed corners). From a source of 15 dB return loss on either side of 50 ohm the flatness after calibration stayed within 0.118 dB at tt and ss_hot (`make source-match` at commit 071519f), and with the driver's ground up to 10 mV below or 5 mV above the bias DAC's it stayed within 0.109 dB (`make replica-offset`, doc/design_notes.rst, Ground offset between the replica and the driver).
 
+Against the README's previous run (commit 923bc98) the figures moved for known causes. The tone correction now divides the miss by a recorded slope, so the whole and gain benches calibrate at slightly different tones, and tt chose code 20 where it chose 19. The repeated small signal of each gain ladder lasts two steps. The detector_slope bench now reads over whole carrier periods, and the detector carries the switched-off plates and switches of its 433 MHz section. Together these lower the carrier ripple by about 3% and lengthen hold_a's acquisition at ss_hot by one carrier period. The added band-pin buffer and band section also change the fixed-seed mismatch draws of the detector's 30 samples (cal_error and cal_error_corners). The comparator's reading level is now averaged over whole carrier periods, and the logic's settle cycles now drive at cycle A's level, which moves the flow's slack by about 1 ps.
+
+### 433 MHz band
+
+@@T433
 The model bench fits the model from block simulations at each corner, runs its calibration in Icarus with cal_fsm, and drives the transistors at the model's code. The model's output power lies within 0.255 dB of the transistors' at small signal, +6 and +8 dBm at every corner, and its supply power at +8 dBm within 0.8%. The model's records (`make model-records`, doc/model_records.rst) give the compression curves of all 32 codes, the output at 1 dB compression (11.95 dBm at tt, 9.26 dBm at ss_hot at the calibrated code) and the calibration over tone level and comparator offset.
 
 ![calibration at the typical corner](doc/calibration.png)
@@ -156,7 +167,7 @@ The plot shows the bias code and the two held readings during the start-up calib
 
 ![compression sweep](doc/sweep.png)
 
-The compression sweep forces each of the 32 codes at each corner and measures the small-signal gain and the gain deviation at +6 and +8 dBm of output, on the schematic (`make sweep` at commit a076a5a, figures in doc/sweep.csv). The flatness that the calibration compares falls through zero between codes 15 and 16 at tt, 14 and 15 at ss_cold, 18 and 19 at ss_hot and 9 and 10 at ff_cold, and the code step there is at most 0.050 dB.
+The compression sweep forces each of the 32 codes at each corner of the 915 MHz band and measures the small-signal gain and the gain deviation at +6 and +8 dBm of output, on the schematic (`make sweep` at commit a076a5a, figures in doc/sweep.csv). The flatness that the calibration compares falls through zero between codes 15 and 16 at tt, 14 and 15 at ss_cold, 18 and 19 at ss_hot and 9 and 10 at ff_cold, and the code step there is at most 0.050 dB.
 
 ## Use
 
