@@ -214,6 +214,17 @@ def tone_lines(steps):
     )
 
 
+def run_ngspice(folder, deck, log, timeout):
+    """Run a deck in batch in its folder with the benches' .spiceinit, and return its output."""
+    (folder / ".spiceinit").write_text(SPICE_INIT)
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle,
+                                stderr=subprocess.STDOUT, timeout=timeout)
+    if result.returncode != 0:
+        raise BenchError(f"ngspice failed on {deck} (exit {result.returncode}), see {log}")
+    return log.read_text()
+
+
 def run_deck(env, name, body, analysis, vectors, with_logic):
     """Write one deck around the bench fragments, run ngspice, return its wrdata columns."""
     folder = env["folder"]
@@ -254,13 +265,7 @@ def run_deck(env, name, body, analysis, vectors, with_logic):
         ".endc\n"
         ".end\n")
     deck.write_text(text)
-    (folder / ".spiceinit").write_text(SPICE_INIT)
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle,
-                                stderr=subprocess.STDOUT, timeout=3000)
-    if result.returncode != 0:
-        raise BenchError(f"ngspice failed on {deck} (exit {result.returncode}), see {log}")
-    output = log.read_text()
+    output = run_ngspice(folder, deck, log, timeout=3000)
     unloaded = [line for line in output.splitlines()
                 if "co-simulator" in line or "Unable to open input file" in line]
     if with_logic and unloaded:

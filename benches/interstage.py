@@ -1,10 +1,9 @@
 import math
 import re
-import subprocess
 import sys
 from pathlib import Path
 
-from erdrive_run import (ROOT, SPICE_INIT, BenchError, band_file, environment,
+from erdrive_run import (ROOT, BenchError, band_file, environment, run_ngspice,
                          standard_cell_include)
 
 # the specification's band, against which every other band's interstage is held
@@ -127,13 +126,7 @@ def run_band(env, header, band, path):
         f"{standard_cell_include(header)}"
         f".include {ROOT}/spice/passives.spice\n"
         f"{CIRCUIT}")
-    (folder / ".spiceinit").write_text(SPICE_INIT)
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle,
-                                stderr=subprocess.STDOUT, timeout=600)
-    if result.returncode != 0:
-        raise BenchError(f"ngspice failed on {deck} (exit {result.returncode}), see {log}")
-    output = log.read_text()
+    output = run_ngspice(folder, deck, log, timeout=600)
     failures = [line for line in output.splitlines() if "error" in line.lower()]
     if failures:
         raise BenchError(f"ngspice reported an error in {log}: {failures[0]}")

@@ -161,10 +161,11 @@ releases rst_n, and after done it reads the output at the tone. While that outpu
 by more than 0.2 dB it moves the tone by the miss divided by the slope of the calibrated output
 against the tone, and calibrates again, three calibrations at most. The calibrated output moves
 less than the tone, because the chosen code rises as the tone falls, so the first correction
-takes the slope that the model's records give at the corner (0.60 to 0.77 dB per dB), and later
-ones take the slope that the last two calibrations measured when it lies between 0.2 and
-1.2 dB per dB. The whole and gain benches print each calibration's tone, code and output and
-the number of calibrations, which is one or two at the four corners in both bands.
+takes a slope recorded for the band and corner, 0.60 to 0.77 dB per dB at 915 MHz from the
+model's records and 0.50 to 1.0 at 433 MHz from earlier transistor runs, and later ones take the
+slope that the last two calibrations measured when it lies between 0.2 and 1.2 dB per dB. The
+whole and gain benches print each calibration's tone, code and output and the number of
+calibrations, which is one or two at the four corners in both bands.
 
 The search runs from the most significant bit down. Each trial code takes three clock cycles:
 
@@ -506,8 +507,10 @@ cmp itself.
 Limitations
 -----------
 
-The input return loss is 17.0 dB at ss_hot in the 0 dB state and 18.0 dB in the 6.02 dB state,
-and 19.7 dB at ff_cold in the 6.02 dB state, below the 20 dB that the design targets. From a
+The input return loss at 915 MHz is 17.0 dB at ss_hot in the 0 dB state and 18.0 dB in the
+6.02 dB state, and 19.7 dB at ff_cold in the 6.02 dB state, below the 20 dB that the design
+targets. At 433 MHz it is 18.8 dB at ss_hot in the 0 dB state and 19.6 dB at ff_cold in the
+6.02 dB state. From a
 source of 15 dB return loss on either side of 50 ohm (71.6 and 34.9 ohm a side) the flatness
 after calibration stays within 0.118 dB at tt and ss_hot (``make source-match`` at commit
 071519f).
@@ -524,4 +527,10 @@ The model's output side is tabulated up to 14 mA of primary current, where the o
 within about 0.2 dB of saturation. Beyond it the model holds the last value, so its saturated
 output reads up to 0.2 dB low.
 
-The 433 MHz band is not part of this release.
+In the 433 MHz band the detector leaves 1.70 mV of carrier ripple on the holds at ff_cold
+against a budget of 0.5 mV, about 0.017 dB of gain at that corner's slope. Hold acquisition takes
+25.4 ns at tt and ss_cold against 20 ns, and the holds' pedestal difference is -0.98 mV at
+ff_cold against 0.5 mV. The calibration still chooses codes 12 to 20 with at most 0.107 dB of
+flatness at the four corners (``signoff run signoff/erdrive.toml -D band=433`` at commit
+41c30d7). The model's records, the compression sweep and this datasheet's figures cover the
+915 MHz band only.

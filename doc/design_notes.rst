@@ -523,8 +523,9 @@ First trial after full drive
    cycle A of the first trial followed 100 ns of full drive, while every later cycle A follows a
    cycle C at the same attenuated drive. The output network and the detector had not recovered
    within the cycle. The logic now sets the input attenuator to 6.02 dB through the settle
-   cycles. The whole bench at ss_hot then chose code 20 with 0.095 dB of flatness, and the 915
-   MHz codes and flatness at the four corners came out as before.
+   cycles. In the 433 MHz sign-off run of commit 41c30d7 ss_hot then chose code 20 with 0.107 dB
+   of flatness and 0.228 dB of deviation at +6 dBm, and in the 915 MHz run the codes and
+   flatness at the four corners came out as before the change.
 
 Tone correction at 433 MHz
    With the 915 MHz slopes the whole and gain benches at ff_cold in the 433 MHz band took three
@@ -606,7 +607,7 @@ Two bands side by side on half the cores
    Running both on all cores at once would put two gain benches on each core, against a
    45-minute limit that a gain bench already uses 27 minutes of on that machine. The bands now
    run one after the other, each on all cores. Locally the 915 MHz run then took 2526 s and the
-   433 MHz run @@433T s.
+   433 MHz run 891 s.
 
 Vb1 loop bench with the 915 MHz passives written in
    benches/vb1_loop.sp carried the 915 MHz gate coil and transformer values, so it would have

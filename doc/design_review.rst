@@ -485,7 +485,12 @@ layouts, given as tt, ss_cold, ss_hot and ff_cold.
        recorded attempts at more (design notes, Carrier ripple of the detector at 433 MHz)
        pushed detector settling or hold acquisition at ss_hot past their budgets. The ripple
        rows at ff_cold, hold acquisition and the pedestal difference stay pending at 433 MHz.
-     - @@B1
+     - detector_slope bench at 433 MHz: carrier ripple on hold_a 0.31, 0.15, 0.042 and 1.70 mV,
+       detector settling 32.3, 34.6, 39.3 and 25.4 ns, hold acquisition of hold_a and hold_b
+       16.2 and 25.4, 25.4 and 20.8, 16.2 and 18.5, 11.5 and 11.5 ns, pedestal difference
+       -0.98 mV at ff_cold. The detector's 30 seeds at 433 MHz: -0.032 and +0.080 dB at tt,
+       within -0.062 and +0.111 dB at the other corners. The planted fault (the follower plate
+       on the filter node) fails detector_slope in the 433 MHz run.
    * - B2
      - 433 MHz passives scaled to the 915 MHz reactances give 3 to 5 dB more gain, and the
        search would move the code towards the bottom of its range.
@@ -494,7 +499,8 @@ layouts, given as tt, ss_cold, ss_hot and ff_cold.
        current to the stack's bottom gate (README, Bands). The interstage bench runs both bands'
        passives into the extracted stack at code 16.
      - interstage bench, 433 MHz against 915 MHz: -0.07, +0.05, -0.37 and +0.30 dB (row
-       interstage_band_match, within 1 dB). @@B2 ``make sweep`` runs the 915 MHz band only.
+       interstage_band_match, within 1 dB). Gain bench at 433 MHz: codes 17, 15, 20 and 12, code
+       steps 0.038, 0.040, 0.050 and 0.027 dB. ``make sweep`` runs the 915 MHz band only.
    * - B3
      - The loss resistors of spice/passives.spice were written at 915 MHz, which leaves every
        coil at Q = 7.1 at 433 MHz.
@@ -502,7 +508,7 @@ layouts, given as tt, ss_cold, ss_hot and ff_cold.
      - Every loss resistor takes {carrier}.
      - inductor_q bench, lowest and highest Q of the gate coils, interstage windings, rf choke
        and match series coil: 14.99 and 15.00 in both bands. stack bench at 433 MHz:
-       stack_saturation @@B3 dBm at ss_hot.
+       stack_saturation 11.24 dBm at ss_hot.
    * - B4
      - The benches counted windows in carrier periods inside timelines in ns, so at 433 MHz
        several windows crossed the next event or opened before time zero.
@@ -511,7 +517,9 @@ layouts, given as tt, ss_cold, ss_hot and ff_cold.
        prints no figure or fails when a window would cross an event
        (python/erdrive_measure/windows.py, and the same rule inside each deck).
      - tests/test_windows.py. Every row prints a figure in both bands. At 915 MHz, against the
-       run of commit 923bc98, @@B4
+       run of commit 923bc98, figures moved for the causes that README.md lists (Results,
+       915 MHz band), among them the whole-period windows of the detector_slope and
+       comparator benches. No run changed the windows alone.
    * - B5
      - Two bands at the cost of one band's steps would take CI past its time.
      - CI time.
@@ -520,7 +528,8 @@ layouts, given as tt, ss_cold, ss_hot and ff_cold.
        bands run one after the other on all cores, and the 433 MHz fault runs the
        detector_slope bench only.
      - detector bench at tt, 433 MHz, nominal sample: the flip moved 0.0016 dB between 40 and
-       84.5 ps. @@B5
+       84.5 ps. Locally the 915 MHz run took 2527 s and the 433 MHz run 891 s on 8 cores.
+       ``bash .ci/run`` on a clean clone: @@CI.
 
 Review of the 915 MHz landing
 -----------------------------
@@ -557,7 +566,8 @@ findings continue the numbering at F16. Runs are named in each row.
        ``make no-tone`` calibrates the whole circuit with no tone at tt in both bands, and the
        datasheet (Calibration status) says what the part does then.
      - tests/test_cal_fsm_cosim.py. Sign-off runs of commit 41c30d7: code_at_limit 0 at every
-       corner in both bands. @@F17
+       corner in both bands. ``make no-tone`` at commit 1f0484f, tt: code 0 with code_at_limit
+       high and done 975.4 ns after the release in both bands.
    * - F18
      - benches/ held the datasheet's tables and plots, the results table, the sweep report, the
        calibration plot and the model's records beside the benches.
@@ -566,7 +576,9 @@ findings continue the numbering at F16. Runs are named in each row.
        model's records (model_records.py and model_records.sv) are in model/. Every make target
        keeps its name.
      - ``make model-records`` at commit 41c30d7 (773 s) gave the same records as before with
-       only their commit changed. @@F18
+       only their commit changed. ``make datasheet-tables`` and ``make datasheet-plots`` at
+       commit 41c30d7, and ``make demo``, ``make no-tone`` and ``make flow-png`` at commit
+       1f0484f, ran from the new paths.
    * - F19
      - Five test benches wired cal_fsm to the model or its stand-in port by port.
      - Duplicated code.
@@ -581,14 +593,18 @@ findings continue the numbering at F16. Runs are named in each row.
      - The benches write each progress line at once (the tone found, each calibration's code,
        code_at_limit and output, and each tone correction), and ``make demo`` follows the
        bench's log while it runs.
-     - @@F20
+     - ``make demo`` at commit 1f0484f printed the tone search at 77 s, the first calibration
+       and its tone correction at 312 s and the second calibration at 526 s, as they came, and
+       then code 20, 0.027 dB of flatness and 975.4 ns in two calibrations.
    * - F21
      - doc/calibration.png showed an older run than the one the README named, titled as the
        schematic.
      - Documents.
      - doc/plot_calibration.py titles each plot with its corner, band, view and run, and
        ``make demo`` passes them.
-     - @@F21
+     - doc/calibration.png redrawn from that ``make demo`` run, titled with tt, the 915 MHz
+       band and the view (driver, bias_dac and output_stack extracted, other blocks schematic),
+       and named by its run.
    * - F22
      - Each tone correction recovered only about half the miss, so the benches needed all three
        calibrations at ss_hot and passed the 0.2 dB tolerance by 0.01 dB.
@@ -597,4 +613,5 @@ findings continue the numbering at F16. Runs are named in each row.
        recorded for each band and corner, and from the third calibration on by the slope that
        the last two calibrations measured. Three calibrations stay the cap, and the benches
        print the count. The datasheet (Normal operation) states the procedure.
-     - @@F22
+     - Sign-off runs of commit 41c30d7, calibrations at tt, ss_cold, ss_hot and ff_cold in the
+       whole and gain benches alike: 2, 2, 2 and 1 at 915 MHz, and 1, 2, 2 and 2 at 433 MHz.

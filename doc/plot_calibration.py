@@ -40,7 +40,8 @@ def main():
     lower.set_ylabel("held reading (mV)")
     lower.set_xlabel("time (ns)")
     lower.legend(loc="lower right")
-    upper.set_title(f"erdrive start-up calibration, {options.corner}, {options.band} MHz band, "
+    # the view goes on a line of its own, which keeps a long one inside the figure
+    upper.set_title(f"erdrive start-up calibration, {options.corner}, {options.band} MHz band\n"
                     f"{options.view}", fontsize=9)
     figure.text(0.01, 0.005, options.run, fontsize=7, color="dimgray")
     figure.tight_layout(rect=(0, 0.03, 1, 1))

@@ -2,7 +2,7 @@
 
 erdrive is a self-calibrating transmit driver for an industrial wireless sensor chip, built at transistor level on SKY130 for the 915 MHz band and, on the same die with its own lumped passives, the 433 MHz band. A near-threshold class-AB driver expands its gain as the drive grows, and that expansion cancels the compression of a two-high class-AB stack of g5v0d10v5 devices. The driver's gate bias comes from a 5-bit current DAC, and a successive-approximation search sets it at every start-up so that the gain at the calibration tone equals the gain 6.02 dB below it. The search compares two held detector readings that are equal when the gain is flat, so the detector's law drops out.
 
-The core (driver, bias_dac and output_stack) is drawn, and every row of the specification is simulated with those three blocks extracted from their layouts. The attenuators, detector, holds and comparator are simulated from their schematics. A timed real-number model of the transmit path and the calibration loop (model/erdrive_model.sv) is fitted at each corner from block simulations of the extracted core and held to the transistors. The calibration logic has a self-checking bench around the model, a reset test and the stock OpenROAD flow. The datasheet, doc/datasheet.rst, is the integrator's reference. The figures that are not met, the input return loss at ss_hot and at ff_cold in the 6.02 dB state, are listed in `signoff/pending` with the three attempts behind them.
+The core (driver, bias_dac and output_stack) is drawn, and every row of the specification is simulated with those three blocks extracted from their layouts. The attenuators, detector, holds and comparator are simulated from their schematics. A timed real-number model of the transmit path and the calibration loop (model/erdrive_model.sv) is fitted at each corner from block simulations of the extracted core and held to the transistors. The calibration logic has a self-checking bench around the model, a reset test and the stock OpenROAD flow. Every row runs in both bands at the four corners, and the sign-off verdict of each band is SIGNOFF OPEN. The datasheet, doc/datasheet.rst, is the integrator's reference, with the figures of the 915 MHz band. The figures that are not met are listed in `signoff/pending` with the three attempts behind them: the input return loss at ss_hot and ff_cold in both bands, and at 433 MHz the detector's carrier ripple and the holds' pedestal difference at ff_cold and their acquisition at tt and ss_cold.
 
 ## Block diagram
 
@@ -158,12 +158,80 @@ Against the README's previous run (commit 923bc98) the figures moved for known c
 
 ### 433 MHz band
 
-@@T433
-The model bench fits the model from block simulations at each corner, runs its calibration in Icarus with cal_fsm, and drives the transistors at the model's code. The model's output power lies within 0.255 dB of the transistors' at small signal, +6 and +8 dBm at every corner, and its supply power at +8 dBm within 0.8%. The model's records (`make model-records`, doc/model_records.rst) give the compression curves of all 32 codes, the output at 1 dB compression (11.95 dBm at tt, 9.26 dBm at ss_hot at the calibrated code) and the calibration over tone level and comparator offset.
+The 433 MHz band runs the same die with its own passives and the band input high.
+
+| row | unit | tt | ss_cold | ss_hot | ff_cold | limit |
+|---|---|---|---|---|---|---|
+| function_typical | dB | 0.067 S |  |  |  | at most 0.5 |
+| function_corners | dB | 0.067 S | 0.086 S | 0.107 S | 0.027 S | at most 0.5 |
+| cal_time | ns | 975.4 S | 975.5 S | 975.5 S | 975.3 S | at most 1200 |
+| gain_small_signal | dB | 17.47 S | 19.29 S | 14.02 S | 19.25 S | at least 10 |
+| gain_flat_8dbm | dB | 0.052 S | 0.044 S | 0.148 S | 0.024 S | at most 1 |
+| gain_flat_6dbm | dB | 0.111 S | 0.162 S | 0.228 S | 0.052 S | at most 0.5 |
+| cal_choice | dB | 0.032 S | 0.04 S | 0.048 S | 0.026 S | at most 0.1 |
+| cal_error | dB | -0.03168, 0.07999 S |  |  |  | at least -0.3, at most 0.3 |
+| stability_k |  | 1895 S | 1641 S | 2902 S | 1653 S | at least 1 |
+| stability_delta |  | 0.9513 S | 0.9533 S | 0.9538 S | 0.9465 S | at most 1 |
+| power_total | mW | 43.99 S |  |  |  | at most 50 |
+| model_agreement | dB | 0.035 M | 0.059 M | 0.061 M | 0.006 M | at most 0.5 |
+| pae_p1db | % | 25.88 M |  |  |  | at least 25 |
+| am_pm | deg | 1.048 M |  |  |  | at most 3 |
+| logic_bench |  | 0 L |  |  |  | at most 0 |
+| logic_reset |  | 0 L |  |  |  | at most 0 |
+| flow_violations |  | 0 L |  |  |  | at most 0 |
+| flow_setup_slack | ns | 0.5966 L |  |  |  | at least 0 |
+| flow_hold_slack | ns | 0.1588 L |  |  |  | at least 0 |
+| calibrated_code |  | 17 S | 15 S | 20 S | 12 S | at least 3, at most 28 |
+| code_step | dB | 0.038 S | 0.04 S | 0.05 S | 0.027 S | at most 0.08 |
+| gain_ladder_settled | dB | 0 S | 0 S | 0.0005 S | 0 S | at most 0.02 |
+| attenuator_step | dB | 6.012 S | 6.016 S | 6.02 S | 6.018 S | at least 5.99, at most 6.05 |
+| attenuator_return_loss_0db | dB | 30.74 S | 22.89 S | 18.82 S | 20.42 S | at least 20 |
+| attenuator_return_loss_6db | dB | 36.96 S | 27.78 S | 20.09 S | 19.57 S | at least 20 |
+| driver_drain_source | V | 0.4505 S | 0.4334 S | 0.5182 S | 0.3935 S | at most 1.95 |
+| driver_drain_gate | V | 0.4577 S | 0.5082 S | 0.478 S | 0.4324 S | at most 1.95 |
+| cascode_drain_source | V | 1.426 S | 1.253 S | 1.221 S | 1.639 S | at most 1.95 |
+| cascode_drain_gate | V | 0.7855 S | 0.5139 S | 0.5875 S | 1.02 S | at most 1.95 |
+| stack_bottom_drain_source | V | 2.388 S | 1.942 S | 2.149 S | 2.636 S | at most 11 |
+| stack_bottom_drain_gate | V | 1.701 S | 1.148 S | 1.606 S | 1.875 S | at most 5.5 |
+| stack_top_drain_source | V | 2.502 S | 2.595 S | 2.303 S | 2.523 S | at most 11 |
+| stack_top_drain_gate | V | 1.357 S | 1.371 S | 1.223 S | 1.346 S | at most 5.5 |
+| stack_mid_share |  | 0.508 S | 0.4354 S | 0.5576 S | 0.4868 S | at least 0.4, at most 0.6 |
+| tap_step | dB | 6.026 S | 6.029 S | 6.032 S | 6.022 S | at least 5.99, at most 6.05 |
+| tap_loading | dB | -0.08053 S | -0.07407 S | -0.0686 S | -0.09536 S | at least -0.1 |
+| stack_saturation | dBm | 13.7 E | 13.31 E | 11.24 E | 15.36 E | at least 10.5 |
+| stack_compression | dB | 0.8124 E | 1.002 E | 1.653 E | 0.6315 E | at most 2.5 |
+| inductor_q_lowest |  | 14.99 E | 14.99 E | 14.99 E | 14.99 E | at least 14.9, at most 15.1 |
+| inductor_q_highest |  | 15 E | 15 E | 15 E | 15 E | at least 14.9, at most 15.1 |
+| interstage_band_match | dB | -0.07388 S | 0.04927 S | -0.3702 S | 0.2987 S | at least -1, at most 1 |
+| drain_resonance_damping | mS | 0.7463 S | 0.7442 S | 0.7655 S | 0.6868 S | at least 0 |
+| vb1_settling_8to4 | ns | 26.17 S | 25.73 S | 37.44 S | 18.72 S | at most 40 |
+| vb1_settling_1to0 | ns | 24.73 S | 23.64 S | 35.88 S | 17.45 S | at most 40 |
+| bias_startup | ns | 96.53 S | 113 S | 133.1 S | 70.24 S | at most 150 |
+| vb1_loop_phase_margin | deg | 112.3 S | 115.9 S | 108.9 S | 116.2 S | at least 60 |
+| detector_slope | mV/dB | 81.62 S | 94.37 S | 63.96 S | 101.1 S | at least 40 |
+| ripple_carrier_a | mV | 0.3108 S | 0.1528 S | 0.04166 S | 1.7 S | at most 0.5 |
+| ripple_carrier_b | mV | 0.315 S | 0.1559 S | 0.0457 S | 1.704 S | at most 0.5 |
+| ripple_harmonic_a | mV | 0.03901 S | 0.02274 S | 0.01978 S | 0.08688 S | at most 0.5 |
+| ripple_harmonic_b | mV | 0.05381 S | 0.02072 S | 0.01125 S | 0.02965 S | at most 0.5 |
+| detector_settling | ns | 32.33 S | 34.64 S | 39.26 S | 25.4 S | at most 40 |
+| hold_acquisition_a | ns | 16.17 S | 25.4 S | 16.17 S | 11.55 S | at most 20 |
+| hold_acquisition_b | ns | 25.4 S | 20.79 S | 18.48 S | 11.55 S | at most 20 |
+| hold_pedestal | mV | 0.1471 S | 0.1572 S | 0.0716 S | -0.9793 S | at least -0.5, at most 0.5 |
+| hold_droop_a | mV | 0.0003 S | 0.0004 S | 0.0015 S | 0.0002 S | at least -0.5, at most 0.5 |
+| hold_droop_b | mV | 0.0002 S | 0.0001 S | 0.001 S | 0.0001 S | at least -0.5, at most 0.5 |
+| comparator_decision | ns | 2.198 S | 4.267 S | 2.83 S | 1.782 S | at most 10 |
+| latch_after_hold | ns | 4.227 S | 6.117 S | 6.128 S | 2.939 S | at least 2 |
+| model_calibrated_code |  | 19 M | 18 M | 22 M | 13 M | at least 3, at most 28 |
+| model_flatness | dB | 0.035 M | 0.026 M | 0.027 M | 0.018 M | at most 0.5 |
+| cal_error_corners | dB |  | -0.02366, 0.07661 S | -0.06156, 0.111 S | -0.009929, 0.07967 S | at least -0.3, at most 0.3 |
+| comparator_in_time | ns | 6.582 S | 10.66 S | 9.16 S | 4.854 S | at most 20 |
+
+The run's verdict is SIGNOFF OPEN. The input return loss misses 20 dB at ss_hot in the 0 dB state (18.8 dB) and at ff_cold in the 6.02 dB state (19.6 dB), for the same cause as at 915 MHz. The detector's 433 MHz section leaves 1.70 mV of carrier ripple on the holds at ff_cold, about 0.017 dB of gain at that corner's slope, where the budget allows 0.5 mV. Hold acquisition takes 25.4 ns at tt and ss_cold against 20 ns, and the holds' pedestal difference is -0.98 mV at ff_cold against 0.5 mV. These rows stay pending after three recorded attempts (doc/design_notes.rst, Carrier ripple of the detector at 433 MHz). Every other row is met, including the stretch rows pae_p1db and am_pm at tt, and the calibration chooses codes 12 to 20 with at most 0.107 dB of flatness. The model's records, the compression sweep and the datasheet cover the 915 MHz band only.
+The model bench fits the model from block simulations at each corner at the carrier of the band it runs in, runs its calibration in Icarus with cal_fsm, and drives the transistors at the model's code. The model's output power lies within 0.256 dB of the transistors' at small signal, +6 and +8 dBm at every corner at 915 MHz and within 0.061 dB at 433 MHz, and its supply power at +8 dBm within 0.7% in both bands. The model's records (`make model-records`, doc/model_records.rst) give the compression curves of all 32 codes, the output at 1 dB compression (11.95 dBm at tt, 9.26 dBm at ss_hot at the calibrated code) and the calibration over tone level and comparator offset.
 
 ![calibration at the typical corner](doc/calibration.png)
 
-The plot shows the bias code and the two held readings during the start-up calibration of the typical-corner whole run made by `make demo`.
+The plot shows the bias code and the two held readings during the start-up calibration of the typical-corner whole run in the 915 MHz band, made by `make demo` at commit 1f0484f, which chose code 20 with 0.027 dB of flatness in two calibrations.
 
 ![compression sweep](doc/sweep.png)
 
@@ -196,21 +264,21 @@ The project needs `signoff`, the project's sign-off command. Its last line is th
 
 ## CPU time
 
-The wall time of one run of each bench at each corner, taken from the run folders of the same sign-off run, with six runs sharing the machine's 8 cores. Each run is one ngspice thread.
+The wall time of one run of each bench at each corner, taken from the run folders of the two sign-off runs of commit 41c30d7, each with eight runs sharing the machine's 8 cores. Each run is one ngspice thread. Each cell gives the 915 MHz figure and then the 433 MHz one.
 
 | bench | what it simulates | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
-| whole | tone search, one to three calibrations | 516 s | 543 s | 865 s | 280 s |
-| gain | tone search, one to three calibrations, ladders at the chosen code and both neighbours | 858 s | 852 s | 1140 s | 610 s |
-| detector | one mismatch sample, trim search | 16 to 55 s a sample, 32 s on average, over the 120 samples of the four corners | | | |
-| stability | 64 S-parameter sweeps | 13 s | 13 s | 12 s | 31 s |
-| stack | one ladder | 24 s | 25 s | 22 s | 22 s |
-| vb1_settling | one transient | 40 s | 39 s | 45 s | 40 s |
-| vb1_loop | AC loop gain at three codes | 1 s | 1 s | 1 s | 1 s |
-| detector_slope | one transient | 50 s | 48 s | 49 s | 49 s |
-| comparator | offset search and timing transients | 61 s | 61 s | 63 s | 75 s |
-| model | block simulations for the fit, the model's calibration in Icarus, one transistor ladder | 254 s | 251 s | 268 s | 297 s |
-| logic | 49 cases of cal_fsm around the model and the reset test, two Icarus runs at a time | 79 s | | | |
-| flow | the OpenROAD flow of cal_fsm on two cores, and its timing at two corners | 176 s | | | |
+| whole | tone search, one or two calibrations | 792 / 155 s | 789 / 305 s | 803 / 300 s | 489 / 314 s |
+| gain | tone search, one or two calibrations, ladders at the chosen code and both neighbours | 1262 / 371 s | 1232 / 502 s | 1279 / 512 s | 924 / 518 s |
+| detector | one mismatch sample, search for the gain error at which the comparator flips | 25 to 53 s a sample at 915 MHz (36 s on average) and 8 to 23 s at 433 MHz (14 s), over the 120 samples of the four corners | | | |
+| stability | 64 S-parameter sweeps | 15 / 15 s | 16 / 13 s | 13 / 11 s | 34 / 29 s |
+| stack | one ladder | 32 / 15 s | 30 / 17 s | 26 / 16 s | 31 / 16 s |
+| vb1_settling | one transient | 74 / 36 s | 75 / 38 s | 76 / 36 s | 73 / 36 s |
+| vb1_loop, drain_damping, interstage, inductor_q | AC runs | 7 s or less | | | |
+| detector_slope | one transient | 79 / 36 s | 77 / 35 s | 72 / 34 s | 69 / 35 s |
+| comparator | offset search and timing transients | 86 / 81 s | 88 / 77 s | 90 / 70 s | 94 / 68 s |
+| model | block simulations for the fit, the model's calibration in Icarus, one transistor ladder | 398 / 207 s | 386 / 203 s | 411 / 210 s | 495 / 284 s |
+| logic | 49 cases of cal_fsm around the model and the reset test, two Icarus runs at a time | 119 / 116 s | | | |
+| flow | the OpenROAD flow of cal_fsm on two cores, and its timing at two corners | 214 / 205 s | | | |
 
-The spec check of that run took 1479 s of wall time with six cores (`-j 6`), most of it in the four gain benches and the 120 detector samples, and its three planted faults another 523 s. The three block configurations take about a minute each. `bash .ci/run` on a clean clone at commit 28c4caa took 2250 s in all on the 8 cores, 1426 s of it in the spec check of signoff/erdrive.toml and 553 s in its faults, and gave the same figures.
+The 915 MHz run took 2527 s of wall time on 8 cores (`-j 8`), 1937 s in the spec check and 588 s in its three planted faults, and the 433 MHz run 891 s, 855 s in the spec check and 34 s in its one fault. The 433 MHz benches take about half the time of the 915 MHz ones, since their largest step is a fixed fraction of a period twice as long. The four gain benches take the largest share of the spec check's CPU time in both bands (4697 s and 1903 s), then the detector's 120 samples (4355 s and 1686 s) and the four whole benches (2873 s and 1074 s). @@CI
