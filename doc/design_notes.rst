@@ -491,8 +491,8 @@ the drawn core extracted.
 Passives scaled by reactance
    The first 433 MHz band file scaled every passive to the 915 MHz reactances. At 433 MHz the
    stack's input loss is about 3.5 kohm against 0.76 kohm at 915 MHz, because its gate
-   resistor in series with the gate capacitance loses less, so the loaded secondary gains 3 to
-   5 dB. The calibration would have cut the driver current to match and moved the code towards
+   resistor in series with the gate capacitance loses less, and the design review (B2) estimated
+   3 to 5 dB more gain from the loaded secondary. The calibration would have cut the driver current to match and moved the code towards
    the bottom of its range. The 433 MHz passives are now designed to the transimpedance from the
    driver's differential current to the stack's bottom gate, which the interstage bench compares
    with the 915 MHz set at every corner (row interstage_band_match).

@@ -529,7 +529,9 @@ layouts, given as tt, ss_cold, ss_hot and ff_cold.
        detector_slope bench only.
      - detector bench at tt, 433 MHz, nominal sample: the flip moved 0.0016 dB between 40 and
        84.5 ps. Locally the 915 MHz run took 2527 s and the 433 MHz run 891 s on 8 cores.
-       ``bash .ci/run`` on a clean clone: @@CI.
+       ``bash .ci/run`` on a clean clone of commit a3fa965: exit 0 in 3802 s, 2555 s of it in
+       the 915 MHz run and 1011 s in the 433 MHz run, against the 3600 s asked (README.md,
+       CPU time).
 
 Review of the 915 MHz landing
 -----------------------------

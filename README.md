@@ -281,4 +281,4 @@ The wall time of one run of each bench at each corner, taken from the run folder
 | logic | 49 cases of cal_fsm around the model and the reset test, two Icarus runs at a time | 119 / 116 s | | | |
 | flow | the OpenROAD flow of cal_fsm on two cores, and its timing at two corners | 214 / 205 s | | | |
 
-The 915 MHz run took 2527 s of wall time on 8 cores (`-j 8`), 1937 s in the spec check and 588 s in its three planted faults, and the 433 MHz run 891 s, 855 s in the spec check and 34 s in its one fault. The 433 MHz benches take about half the time of the 915 MHz ones, since their largest step is a fixed fraction of a period twice as long. The four gain benches take the largest share of the spec check's CPU time in both bands (4697 s and 1903 s), then the detector's 120 samples (4355 s and 1686 s) and the four whole benches (2873 s and 1074 s). @@CI
+The 915 MHz run took 2527 s of wall time on 8 cores (`-j 8`), 1937 s in the spec check and 588 s in its three planted faults, and the 433 MHz run 891 s, 855 s in the spec check and 34 s in its one fault. The 433 MHz benches take about half the time of the 915 MHz ones, since their largest step is a fixed fraction of a period twice as long. The four gain benches take the largest share of the spec check's CPU time in both bands (4697 s and 1903 s), then the detector's 120 samples (4355 s and 1686 s) and the four whole benches (2873 s and 1074 s). `bash .ci/run` on a clean clone of commit a3fa965 with an empty HOME took 3802 s in all on the 8 cores (63 min 22 s), against the 60 minutes aimed at: about 240 s to build the logic, the Python environment and the drawn blocks and to run the tests and the three block configurations, 2555 s in the 915 MHz run (1769 s of spec check and 786 s of faults) and 1011 s in the 433 MHz run (969 s and 42 s). It gave the same figures as the runs above, and both bands ended SIGNOFF OPEN with only the rows of signoff/pending failing.
