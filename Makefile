@@ -166,7 +166,7 @@ replica-offset: rtl venv extracted
 .PHONY: no-tone
 no-tone: rtl venv extracted
 	mkdir -p $(BUILD)
-	for band in 915 433; do \
+	for band in $(BANDS); do \
 		signoff sim signoff/erdrive.toml whole_no_tone --corner tt -D band=$$band \
 			> $(BUILD)/no_tone_$$band.log 2>&1; \
 		status=$$?; echo "$$band MHz band, no tone at the input:"; cat $(BUILD)/no_tone_$$band.log; \
